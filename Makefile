@@ -1,0 +1,75 @@
+# ---------------------------------------------------------------------------
+# Makefile   build, simulation and test targets of bantam-chop
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/bantam.toml
+CORNER  ?= tt
+TEMP    ?=
+VDD     ?=
+BENCH   ?= chain
+PYTHON  ?= python3
+
+RTL     := rtl/bantam_seq.sv rtl/bantam_seq_cosim.sv
+VVP     := build/rtl/bantam_seq.vvp
+
+# corner names of the specification's process letters
+corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
+at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+
+.PHONY: all rtl sim checks unit seq-bench signoff test clean
+
+all: rtl
+
+# ---------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ---------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# One bench at one corner
+# ---------------------------------------------------------------------------
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(call corner_name,$(CORNER)) $(at_args)
+
+# ---------------------------------------------------------------------------
+# Block check decks at the typical corner (figures only, no limits)
+# ---------------------------------------------------------------------------
+
+CHECKS := clkdrv_check refs_check frontend_check
+
+checks:
+	@mkdir -p build/checks
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/hdr_tt.spice.in > build/checks/hdr.spice
+	for deck in $(CHECKS); do \
+	    cp tests/cases/$$deck.sp build/checks/ && \
+	    (cd build/checks && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
+	    grep -E '^[a-z_0-9]+ += ' build/checks/$$deck.log; \
+	done
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+seq-bench: build/rtl/bantam_seq_tb.vvp
+	vvp -n $<
+
+build/rtl/bantam_seq_tb.vvp: rtl/bantam_seq.sv tests/bantam_seq_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: unit seq-bench signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# measure.py   figures from the waveforms that the benches write
+# ---------------------------------------------------------------------------
+"""Post-processing of the bench decks.
+
+Each subcommand reads files that an ngspice deck wrote with wrdata in the
+current folder and prints figures as "name = value". Any missing file,
+unparsed line or measurement that cannot be made exits non-zero.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+# numpy before 2.0 names it trapz
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Input
+# ---------------------------------------------------------------------------
+
+def read_columns(path, vectors):
+    """Read a wrdata file holding `vectors` vectors, each as a (scale, value)
+    pair of columns, or (scale, real, imag) when the vectors are complex.
+    Returns the scale and a list of value columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            try:
+                rows.append([float(word) for word in text.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {text[:60]}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: rows of unequal length")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    if width == 2 * vectors:
+        return data[:, 0], [data[:, 2 * k + 1] for k in range(vectors)]
+    if width == 3 * vectors:
+        return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
+    raise MeasureError(f"{path}: {width} columns for {vectors} vectors")
+
+
+def read_capacitances(path):
+    """Cin and Ctot from one wrdata row of two scalar vectors."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 4:
+        raise MeasureError(f"{path}: expected one row of four columns")
+    try:
+        return float(rows[0][1]), float(rows[0][3])
+    except ValueError:
+        raise MeasureError(f"{path}: not a row of numbers")
+
+
+def parse_window(text):
+    try:
+        start, stop = (float(word) for word in text.split(":"))
+    except ValueError:
+        raise MeasureError(f"window '{text}' is not START:STOP")
+    if not stop > start:
+        raise MeasureError(f"window '{text}' is empty")
+    return start, stop
+
+
+# ---------------------------------------------------------------------------
+# Arithmetic
+# ---------------------------------------------------------------------------
+
+def window_mean(time, value, window):
+    """Time-weighted mean of a waveform over a window, since a transient's
+    time points are not evenly spaced."""
+    start, stop = window
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g}:{stop:g} lies outside the run ({time[0]:g} to {time[-1]:g})")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:g}:{stop:g} holds too few time points")
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(trapezoid(values, points) / (stop - start))
+
+
+def sample_instants(window, first, period):
+    """Instants first + k * period that fall inside a window."""
+    start, stop = window
+    if period <= 0:
+        raise MeasureError("sampling period must be positive")
+    k = np.arange(math.ceil((start - first) / period), math.floor((stop - first) / period) + 1)
+    instants = first + k * period
+    return instants[(instants >= start) & (instants <= stop)]
+
+
+def sampled_mean(time, value, window, first, period):
+    """Mean of a held output read at fixed instants, as a converter after
+    the low-pass would read it."""
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise MeasureError(f"window {window[0]:g}:{window[1]:g} lies outside the run")
+    instants = sample_instants(window, first, period)
+    if instants.size < 2:
+        raise MeasureError(f"window {window[0]:g}:{window[1]:g} holds fewer than two samples")
+    return float(np.mean(np.interp(instants, time, value)))
+
+
+def step_ratio(time, output, source, high, low, sampling=None):
+    """Gain from the change of output over the change of input between two
+    windows. With sampling = (first, period) the output is read at those
+    instants, and the input is averaged."""
+    change_in = window_mean(time, source, high) - window_mean(time, source, low)
+    if abs(change_in) < 1e-9:
+        raise MeasureError("input does not change between the windows")
+    if sampling:
+        level = lambda window: sampled_mean(time, output, window, *sampling)
+    else:
+        level = lambda window: window_mean(time, output, window)
+    return (level(high) - level(low)) / change_in
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees at the first unity crossing of |T|, with the
+    phase unwrapped from the lowest frequency."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    if np.real(loop[0]) <= 0:
+        raise MeasureError("loop gain is not positive at low frequency (positive feedback or wrong sign)")
+    below = np.flatnonzero(magnitude <= 1)
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to one")
+    k = below[0]
+    phase = np.unwrap(np.angle(loop))
+    # interpolate in log magnitude against log frequency
+    x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
+    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = (0 - y0) / (y1 - y0)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(crossing_phase)
+
+
+def settling_time(time, value, t0, band):
+    """Time after t0 at which the waveform last leaves +-band of its final value."""
+    final = value[-1]
+    limit = band * abs(final)
+    if limit == 0:
+        raise MeasureError("final value is zero, so a relative band has no width")
+    outside = np.flatnonzero(np.abs(value - final) > limit)
+    if outside.size == 0:
+        return 0.0
+    settled = time[outside[-1] + 1]
+    # a final value is trusted only after a settled fifth of the run
+    if time[-1] - settled < 0.2 * (time[-1] - t0):
+        raise MeasureError("waveform has not settled by the end of the run")
+    return max(0.0, settled - t0)
+
+
+def tone_amplitude(time, value, start, tone, periods, points_per_period=4000, sampling=None):
+    """Amplitude of one tone over a whole number of its periods, by a single
+    DFT bin on an even resampling, or on the sampling instants given as
+    (first, period), which must divide the tone period."""
+    stop = start + periods / tone
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"tone window {start:g}:{stop:g} lies outside the run")
+    if sampling:
+        first, period = sampling
+        per_tone = 1.0 / (tone * period)
+        if abs(per_tone - round(per_tone)) > 1e-6:
+            raise MeasureError("sampling period does not divide the tone period")
+        count = int(round(periods * per_tone))
+        offset = first + math.ceil((start - first) / period) * period
+        grid = offset + np.arange(count) * period
+        if grid[-1] > time[-1]:
+            raise MeasureError("tone window lies outside the run")
+        samples = np.interp(grid, time, value)
+        bin_value = 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * tone * (grid - offset)))
+        return float(abs(bin_value))
+    count = int(periods * points_per_period)
+    grid = start + np.arange(count) * (stop - start) / count
+    samples = np.interp(grid, time, value)
+    bin_value = 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * tone * (grid - start)))
+    return float(abs(bin_value))
+
+
+def folded_density(frequency, density, rate, lowest=0.0):
+    """One-sided density of white noise after sampling at `rate` a signal
+    whose density is `density` (V/rtHz) over `frequency`, counting the
+    spectrum from `lowest` up."""
+    keep = frequency >= lowest
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"noise run holds no points above {lowest:g} Hz")
+    variance = float(trapezoid(density[keep] ** 2, frequency[keep]))
+    return math.sqrt(2.0 * variance / rate)
+
+
+def reset_ktc_density(cin, ctot, temperature_c, half_period):
+    """Input-referred density of the virtual-ground reset kT/C, white over
+    half-periods of length T: 2 sigma^2 T with sigma^2 = 2 k T Ctot / Cin^2."""
+    if cin <= 0 or ctot < cin:
+        raise MeasureError(f"capacitances out of order: cin {cin:g}, ctot {ctot:g}")
+    kelvin = temperature_c + 273.15
+    variance = 2.0 * BOLTZMANN * kelvin * ctot / cin ** 2
+    return math.sqrt(2.0 * variance * half_period)
+
+
+# ---------------------------------------------------------------------------
+# Subcommands
+# ---------------------------------------------------------------------------
+
+def figures_from_pairs(pairs):
+    result = []
+    for pair in pairs:
+        if "=" not in pair:
+            raise MeasureError(f"'{pair}' is not FIGURE=VALUE")
+        name, text = pair.split("=", 1)
+        result.append((name, text))
+    return result
+
+
+def sampling_of(args):
+    if args.sample is None:
+        return None
+    return args.sample, args.every
+
+
+def run_margin(args):
+    for name, labels in figures_from_pairs(args.figures):
+        margins = []
+        for label in labels.split(","):
+            frequency, (loop,) = read_columns(f"loop_{label}.dat", 1)
+            if np.all(np.imag(loop) == 0):
+                raise MeasureError(f"loop_{label}.dat: loop gain has no imaginary part")
+            margins.append(phase_margin(frequency, loop))
+        print(f"{name} = {min(margins):.4g}")
+
+
+def run_settle(args):
+    for name, label in figures_from_pairs(args.figures):
+        time, (value,) = read_columns(f"settle_{label}.dat", 1)
+        sampling = sampling_of(args)
+        if sampling:
+            instants = sample_instants((args.t0, time[-1]), *sampling)
+            if instants.size < 5:
+                raise MeasureError("fewer than five samples after t0")
+            time, value = instants, np.interp(instants, time, value)
+        print(f"{name} = {settling_time(time, value, args.t0, args.band) * 1e6:.4g}")
+
+
+def run_chain(args):
+    time, (output, source, supply) = read_columns(args.file, 3)
+    sampling = sampling_of(args)
+    gains = {}
+    for name, text in figures_from_pairs(args.gain):
+        high, low = (parse_window(part) for part in text.split(","))
+        gains[name] = step_ratio(time, output, source, high, low, sampling)
+        print(f"{name} = {gains[name]:.6g}")
+    if args.drift:
+        first, second = args.drift.split(",")
+        if first not in gains or second not in gains:
+            raise MeasureError(f"--drift names a gain that was not measured: {args.drift}")
+        print(f"gain_drift_pct = {abs(gains[second] / gains[first] - 1) * 100:.4g}")
+    if args.idd:
+        current = window_mean(time, supply, parse_window(args.idd))
+        print(f"idd_ua = {abs(current) * 1e6:.4g}")
+
+
+def run_offset(args):
+    time, (output,) = read_columns(args.file, 1)
+    first, second = parse_window(args.first), parse_window(args.second)
+    sampling = sampling_of(args)
+    if sampling:
+        level = lambda window: sampled_mean(time, output, window, *sampling)
+    else:
+        level = lambda window: window_mean(time, output, window)
+    level_first = level(first) / args.gain
+    level_second = level(second) / args.gain
+    span_ms = ((second[0] + second[1]) - (first[0] + first[1])) / 2 * 1e3
+    print(f"vos_uv = {abs(level_first + level_second) / 2 * 1e6:.4g}")
+    print(f"vos_signed_uv = {(level_first + level_second) / 2 * 1e6:.4g}")
+    print(f"drift_uv_per_ms = {abs(level_second - level_first) * 1e6 / span_ms:.4g}")
+
+
+def run_psrr(args):
+    time, (output,) = read_columns(args.file, 1)
+    amplitude = tone_amplitude(time, output, args.start, args.tone, args.periods, sampling=sampling_of(args))
+    referred = amplitude / args.gain
+    if referred <= 0:
+        raise MeasureError("no output at the tone bin")
+    print(f"tone_out_uv = {amplitude * 1e6:.4g}")
+    print(f"psrr_db = {20 * math.log10(args.amplitude / referred):.4g}")
+
+
+def run_noise(args):
+    frequency, (output, referred) = read_columns(args.file, 2)
+    output, referred = np.abs(output), np.abs(referred)
+    band = (frequency >= 1e3) & (frequency <= 10e3)
+    if not np.any(band):
+        raise MeasureError("noise run does not reach 1 to 10 kHz")
+    gain = float(np.median(output[band] / referred[band]))
+    cin, ctot = read_capacitances(args.caps)
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    ktc = reset_ktc_density(cin, ctot, float(temperature), args.half)
+    fold = folded_density(frequency, output, args.rate, args.lowest) / gain
+    print(f"noise_gain = {gain:.5g}")
+    print(f"cin_pf = {cin * 1e12:.4g}")
+    print(f"ctot_pf = {ctot * 1e12:.4g}")
+    print(f"vn_ktc_nv = {ktc * 1e9:.4g}")
+    print(f"vn_fold_nv = {fold * 1e9:.4g}")
+    print(f"vn_nv = {math.hypot(ktc, fold) * 1e9:.4g}")
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="measure.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    margin = commands.add_parser("margin")
+    margin.add_argument("figures", nargs="+")
+    margin.set_defaults(run=run_margin)
+
+    settle = commands.add_parser("settle")
+    settle.add_argument("figures", nargs="+")
+    settle.add_argument("--t0", type=float, default=0.0)
+    settle.add_argument("--band", type=float, default=0.01)
+    settle.set_defaults(run=run_settle)
+
+    chain = commands.add_parser("chain")
+    chain.add_argument("gain", nargs="+", help="FIGURE=HIGH0:HIGH1,LOW0:LOW1")
+    chain.add_argument("--file", default="chain.dat")
+    chain.add_argument("--idd", help="window for the supply current")
+    chain.add_argument("--drift", help="EARLY,LATE: two gains whose ratio is printed")
+    chain.set_defaults(run=run_chain)
+
+    offset = commands.add_parser("offset")
+    offset.add_argument("--file", default="offset.dat")
+    offset.add_argument("--first", required=True)
+    offset.add_argument("--second", required=True)
+    offset.add_argument("--gain", type=float, default=20.0)
+    offset.set_defaults(run=run_offset)
+
+    psrr = commands.add_parser("psrr")
+    psrr.add_argument("--file", default="psrr.dat")
+    psrr.add_argument("--start", type=float, required=True)
+    psrr.add_argument("--tone", type=float, default=10e3)
+    psrr.add_argument("--periods", type=int, default=5)
+    psrr.add_argument("--amplitude", type=float, default=0.01)
+    psrr.add_argument("--gain", type=float, default=20.0)
+    psrr.set_defaults(run=run_psrr)
+
+    for command in (chain, offset, psrr, settle):
+        command.add_argument("--sample", type=float,
+                             help="first instant at which the held output is read")
+        command.add_argument("--every", type=float, default=2.5e-6,
+                             help="time between reads (one half-period)")
+
+    noise = commands.add_parser("noise")
+    noise.add_argument("--file", default="noise_spec.dat")
+    noise.add_argument("--caps", default="noise_caps.dat")
+    noise.add_argument("--rate", type=float, default=400e3)
+    noise.add_argument("--half", type=float, default=2.5e-6)
+    noise.add_argument("--lowest", type=float, default=0.0,
+                       help="lowest frequency of the folded variance (Hz)")
+    noise.set_defaults(run=run_noise)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    # signoff starts a post script in the project root and the deck's files
+    # lie in the run folder
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        os.chdir(folder)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"measure.py {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+* ---------------------------------------------------------------------------
+* bantam.spice   bantam-chop amplifier, top level
+* ---------------------------------------------------------------------------
+
+.subckt bantam VDD VSS INP INN OUTP OUTN IBIAS CLK RST_N AZ_SEL1 AZ_SEL0 READY HOLD
+
+* ---------------------------------------------------------------------------
+* Sequencer
+* ---------------------------------------------------------------------------
+
+* d_cosim maps vector bits by position, most significant first. The input
+* bridge has one threshold, because an unknown level between two thresholds
+* reaches the logic as an extra clock edge.
+Aseq_in  [AZ_SEL1 AZ_SEL0 RST_N CLK] [sel1_d sel0_d rstn_d clk_d] seq_in
+Aseq     [sel1_d sel0_d rstn_d clk_d]
++        [ready_d hold_d azs_d az_d lb_d la_d ins_d inz_d rst_d e2_d e1_d p2_d p1_d] seq_logic
+Aseq_out [ready_d hold_d azs_d az_d lb_d la_d ins_d inz_d rst_d e2_d e1_d p2_d p1_d]
++        [READY_A HOLD_A AZS_A AZ_A LB_A LA_A INS_A INZ_A RST_A E2_A E1_A P2_A P1_A] seq_out
+
+.model seq_in    adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model seq_logic d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/bantam_seq.vvp"]
+.model seq_out   dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+Xdrv VDD VSS P1_A P2_A E1_A E2_A RST_A INZ_A INS_A LA_A LB_A AZ_A AZS_A HOLD_A READY_A
++    P1 P1B P2 P2B E1 E1B E2 E2B RST RSTB INZ INZB INS INSB LA LAB LB LBB AZ AZB AZS AZSB
++    HOLD READY clkdrv
+
+* ---------------------------------------------------------------------------
+* References
+* ---------------------------------------------------------------------------
+
+Xrefs VDD VSS IBIAS VREF_AZ VREF_CHOP IBC IBM IBL1 IBL2 refs
+
+* ---------------------------------------------------------------------------
+* Switched op-amp and input network
+* ---------------------------------------------------------------------------
+
+Xcore VDD VSS VGP VGN CFP CFN AMPP AMPN AZP AZN CMC_CHOP CMC_AZ VREF_AZ IBC
++     P1 P1B P2 P2B E1 E1B E2 E2B AZ AZB AZS AZSB RST RSTB core
+Xcmfb VDD VSS AMPP AMPN AZP AZN VREF_CHOP VREF_AZ CMC_CHOP CMC_AZ IBM E1 E1B E2 E2B AZ AZB cmfb
+Xfe   VDD VSS INP INN VGP VGN CFP CFN AMPP AMPN VREF_AZ VREF_CHOP RST RSTB INZ INZB INS INSB frontend
+
+* ---------------------------------------------------------------------------
+* Low-pass
+* ---------------------------------------------------------------------------
+
+* The amplifier inverts, so the low-pass outputs are crossed onto the pins.
+Xlpfn VDD VSS AMPP AMPN VREF_CHOP LA LAB LB LBB A1P A1N Y1P Y1N A2P A2N OUTN OUTP lpf_net
+Xlpf1 VDD VSS A1P A1N Y1P Y1N VREF_CHOP IBL1 LA LAB LB LBB lpf_opamp
+Xlpf2 VDD VSS A2P A2N OUTN OUTP VREF_CHOP IBL2 LA LAB LB LBB lpf_opamp
+
+.ends bantam

@@ -1,0 +1,363 @@
+# ---------------------------------------------------------------------------
+# test_measure.py   known answers for the bench post-processing
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "benches", "measure.py")
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def write_real(path, time, *vectors):
+    with open(path, "w") as handle:
+        for k, t in enumerate(time):
+            handle.write(" ".join(f"{t:.12e} {v[k]:.12e}" for v in vectors) + "\n")
+
+
+def write_complex(path, frequency, loop):
+    with open(path, "w") as handle:
+        for f, value in zip(frequency, loop):
+            handle.write(f"{f:.12e} {value.real:.12e} {value.imag:.12e}\n")
+
+
+def run(folder, *words, env=None):
+    environment = dict(os.environ)
+    environment.update(env or {})
+    return subprocess.run([sys.executable, SCRIPT, *words], cwd=folder, capture_output=True,
+                          text=True, env=environment)
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def uneven_time(stop, count, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+
+
+def two_pole_loop(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def true_margin(dc_gain, pole1, pole2):
+    dense = np.logspace(0, 10, 2_000_001)
+    loop = two_pole_loop(dense, dc_gain, pole1, pole2)
+    k = np.flatnonzero(np.abs(loop) <= 1)[0]
+    return 180 + math.degrees(np.angle(loop[k]))
+
+
+# ---------------------------------------------------------------------------
+# Arithmetic
+# ---------------------------------------------------------------------------
+
+def test_window_mean_of_sine_on_uneven_points():
+    time = uneven_time(1e-3, 20000)
+    value = 0.25 + 0.1 * np.sin(2 * math.pi * 10e3 * time)
+    assert measure.window_mean(time, value, (0.2e-3, 0.5e-3)) == pytest.approx(0.25, abs=2e-5)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 1e-3, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, (0.5e-3, 2e-3))
+
+
+def test_step_ratio_known_gain_and_sign():
+    time = np.linspace(0, 4e-4, 4001)
+    source = np.where(time < 2e-4, 0.03, -0.03)
+    output = -20.0 * source + 0.9
+    assert measure.step_ratio(time, output, source, (0.5e-4, 1.5e-4), (2.5e-4, 3.5e-4)) == pytest.approx(-20.0)
+
+
+def test_phase_margin_two_pole():
+    frequency = np.logspace(0, 9, 901)
+    loop = two_pole_loop(frequency, 1e4, 1e3, 5e6)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(true_margin(1e4, 1e3, 5e6), abs=0.5)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    frequency = np.logspace(0, 9, 451)
+    loop = 1e3 / (1 + 1j * frequency / 1e3)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(90.0, abs=0.3)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 9, 451)
+    loop = -two_pole_loop(frequency, 1e4, 1e3, 5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 1e6, 1e7))
+
+
+def test_settling_time_of_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    value = 0.6 * (1 - np.exp(-time / 1e-6))
+    assert measure.settling_time(time, value, 0.0, 0.01) == pytest.approx(1e-6 * math.log(100), rel=2e-3)
+
+
+def test_settling_time_counts_from_t0():
+    time = np.linspace(0, 20e-6, 20001)
+    value = 0.6 * (1 - np.exp(-time / 1e-6))
+    assert measure.settling_time(time, value, 1e-6, 0.01) == pytest.approx(1e-6 * (math.log(100) - 1), rel=3e-3)
+
+
+def test_tone_amplitude_ignores_dc_and_chop():
+    time = uneven_time(1e-3, 200000)
+    value = 0.9 + 3e-4 * np.sin(2 * math.pi * 10e3 * time + 0.4) + 5e-3 * np.sign(np.sin(2 * math.pi * 200e3 * time))
+    assert measure.tone_amplitude(time, value, 0.3e-3, 10e3, 5) == pytest.approx(3e-4, rel=0.01)
+
+
+def test_folded_density_of_white_noise():
+    frequency = np.linspace(0, 200e3, 2001)
+    density = np.full_like(frequency, 50e-9)
+    assert measure.folded_density(frequency, density, 400e3) == pytest.approx(50e-9, rel=1e-6)
+
+
+def test_reset_ktc_density_matches_hand_figure():
+    assert measure.reset_ktc_density(20e-12, 22e-12, 27.0, 2.5e-6) == pytest.approx(47.7e-9, rel=0.01)
+    assert measure.reset_ktc_density(20e-12, 22e-12, 125.0, 2.5e-6) == pytest.approx(54.9e-9, rel=0.01)
+
+
+def test_reset_ktc_refuses_swapped_capacitances():
+    with pytest.raises(measure.MeasureError):
+        measure.reset_ktc_density(22e-12, 20e-12, 27.0, 2.5e-6)
+
+
+# ---------------------------------------------------------------------------
+# Subcommands on files
+# ---------------------------------------------------------------------------
+
+def test_margin_prints_the_lower_in_both_orders(tmp_path):
+    frequency = np.logspace(0, 9, 901)
+    write_complex(tmp_path / "loop_wide.dat", frequency, two_pole_loop(frequency, 1e4, 1e3, 5e6))
+    write_complex(tmp_path / "loop_tight.dat", frequency, two_pole_loop(frequency, 1e4, 1e3, 1e6))
+    low = true_margin(1e4, 1e3, 1e6)
+    for order in ("wide,tight", "tight,wide"):
+        result = run(tmp_path, "margin", f"pm = {order}".replace(" ", ""))
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["pm"] == pytest.approx(low, abs=0.5)
+
+
+def test_margin_missing_file_fails(tmp_path):
+    result = run(tmp_path, "margin", "pm=absent")
+    assert result.returncode != 0
+
+
+def test_margin_garbled_file_fails(tmp_path):
+    (tmp_path / "loop_bad.dat").write_text("1.0 2.0 3.0\n1.0e3 garbage 2.0\n")
+    assert run(tmp_path, "margin", "pm=bad").returncode != 0
+
+
+def test_settle_on_file(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    write_real(tmp_path / "settle_replica.dat", time, 0.5 * (1 - np.exp(-time / 0.5e-6)))
+    result = run(tmp_path, "settle", "settle_us=replica", "--band", "0.01")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settle_us"] == pytest.approx(0.5 * math.log(100), rel=3e-3)
+
+
+def test_settle_unsettled_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    write_real(tmp_path / "settle_replica.dat", time, np.sin(2 * math.pi * 1e6 * time) + 1.0)
+    assert run(tmp_path, "settle", "settle_us=replica").returncode != 0
+
+
+def test_chain_gain_and_current(tmp_path):
+    time = np.linspace(0, 200e-6, 20001)
+    source = np.select([time < 50e-6, time < 100e-6, time < 150e-6], [0.03, -0.03, 0.06], -0.06)
+    output = 19.9 * source + 2e-3 * np.sign(np.sin(2 * math.pi * 200e3 * time))
+    supply = np.full_like(time, -321e-6)
+    write_real(tmp_path / "chain.dat", time, output, source, supply)
+    result = run(tmp_path, "chain", "gain=20e-6:50e-6,70e-6:100e-6", "fs_gain=120e-6:150e-6,170e-6:200e-6",
+                 "--idd", "20e-6:30e-6")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain"] == pytest.approx(19.9, rel=1e-3)
+    assert values["fs_gain"] == pytest.approx(19.9, rel=1e-3)
+    assert values["idd_ua"] == pytest.approx(321, rel=1e-3)
+
+
+def test_chain_drift_in_both_orders(tmp_path):
+    time = np.linspace(0, 200e-6, 20001)
+    source = np.select([time < 50e-6, time < 100e-6, time < 150e-6], [0.03, -0.03, 0.03], -0.03)
+    output = np.where(time < 100e-6, 20.0, 20.02) * source
+    write_real(tmp_path / "chain.dat", time, output, source, np.zeros_like(time))
+    for order in ("early,late", "late,early"):
+        result = run(tmp_path, "chain", "early=20e-6:50e-6,70e-6:100e-6", "late=120e-6:150e-6,170e-6:200e-6",
+                     "--drift", order)
+        assert result.returncode == 0, result.stderr
+        expected = 0.1 if order == "early,late" else 100 * (1 - 20.0 / 20.02)
+        assert figures(result.stdout)["gain_drift_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_chain_drift_of_unknown_gain_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 1001)
+    source = np.where(time < 50e-6, 0.03, -0.03)
+    write_real(tmp_path / "chain.dat", time, 20 * source, source, np.zeros_like(time))
+    assert run(tmp_path, "chain", "gain=20e-6:50e-6,70e-6:100e-6", "--drift", "gain,other").returncode != 0
+
+
+def test_chain_wrong_column_count_fails(tmp_path):
+    time = np.linspace(0, 1e-4, 101)
+    write_real(tmp_path / "chain.dat", time, time)
+    assert run(tmp_path, "chain", "gain=1e-5:2e-5,3e-5:4e-5").returncode != 0
+
+
+def test_offset_sign_and_drift(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    for level in (-2e-3, 2e-3):
+        output = level + 20 * 5e-6 * (time / 1e-3)
+        write_real(tmp_path / "offset.dat", time, output)
+        result = run(tmp_path, "offset", "--first", "20e-6:40e-6", "--second", "60e-6:80e-6")
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        expected = level / 20 + 5e-6 * 0.05
+        assert values["vos_uv"] == pytest.approx(abs(expected) * 1e6, rel=1e-3)
+        assert values["vos_signed_uv"] == pytest.approx(expected * 1e6, rel=1e-3)
+        assert values["drift_uv_per_ms"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_psrr_known_rejection(tmp_path):
+    time = np.linspace(0, 600e-6, 60001)
+    output = 0.01 + 2e-4 * np.sin(2 * math.pi * 10e3 * time)
+    write_real(tmp_path / "psrr.dat", time, output)
+    result = run(tmp_path, "psrr", "--start", "50e-6")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["psrr_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_psrr_short_run_fails(tmp_path):
+    time = np.linspace(0, 300e-6, 3001)
+    write_real(tmp_path / "psrr.dat", time, time)
+    assert run(tmp_path, "psrr", "--start", "50e-6").returncode != 0
+
+
+def test_noise_terms(tmp_path):
+    frequency = np.linspace(1, 200e3, 20001)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 22 * 40e-9),
+               np.full_like(frequency, 40e-9))
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    result = run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["noise_gain"] == pytest.approx(22, rel=1e-3)
+    assert values["vn_fold_nv"] == pytest.approx(40, rel=1e-3)
+    assert values["vn_ktc_nv"] == pytest.approx(47.7, rel=0.01)
+    assert values["vn_nv"] == pytest.approx(math.hypot(40, 47.7), rel=0.01)
+
+
+def test_noise_without_temperature_fails(tmp_path):
+    frequency = np.linspace(1, 200e3, 101)
+    write_real(tmp_path / "noise_spec.dat", frequency, frequency, frequency)
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+    result = subprocess.run([sys.executable, SCRIPT, "noise"], cwd=tmp_path, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode != 0
+
+
+# ---------------------------------------------------------------------------
+# Reading a held output at fixed instants
+# ---------------------------------------------------------------------------
+
+def held_with_glitch(time, level, half=2.5e-6, glitch=0.23):
+    """A held output that steps away for the sampling part of every half."""
+    phase = np.mod(time, half) / half
+    return level + np.where((phase > 10 / 16) & (phase < 15 / 16), glitch, 0.0)
+
+
+def test_sampled_mean_skips_the_update_window():
+    time = np.linspace(0, 50e-6, 50001)
+    value = held_with_glitch(time, 0.6)
+    window = (20e-6, 30e-6)
+    assert measure.sampled_mean(time, value, window, 8.5 / 16 * 2.5e-6, 2.5e-6) == pytest.approx(0.6, abs=1e-9)
+    assert measure.window_mean(time, value, window) > 0.6 + 0.05
+
+
+def test_sampled_mean_needs_samples():
+    time = np.linspace(0, 50e-6, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_mean(time, time, (20e-6, 21e-6), 0.3e-6, 2.5e-6)
+
+
+def test_chain_sampled_gain(tmp_path):
+    time = np.linspace(0, 100e-6, 100001)
+    source = np.where(time < 50e-6, 0.03, -0.03)
+    output = held_with_glitch(time, 20.0 * source)
+    write_real(tmp_path / "chain.dat", time, output, source, np.zeros_like(time))
+    result = run(tmp_path, "chain", "gain=20e-6:45e-6,70e-6:95e-6", "--sample", str(8.5 / 16 * 2.5e-6))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["gain"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_psrr_sampled_tone(tmp_path):
+    time = np.linspace(0, 600e-6, 600001)
+    output = held_with_glitch(time, 2e-4 * np.sin(2 * math.pi * 10e3 * time))
+    write_real(tmp_path / "psrr.dat", time, output)
+    result = run(tmp_path, "psrr", "--start", "50e-6", "--sample", str(8.5 / 16 * 2.5e-6))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["psrr_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_psrr_sampling_must_divide_the_tone(tmp_path):
+    time = np.linspace(0, 600e-6, 6001)
+    write_real(tmp_path / "psrr.dat", time, np.sin(2 * math.pi * 10e3 * time))
+    assert run(tmp_path, "psrr", "--start", "50e-6", "--sample", "1e-6", "--every", "3e-6").returncode != 0
+
+
+def test_settle_on_held_samples(tmp_path):
+    time = np.linspace(0, 100e-6, 100001)
+    level = 0.6 * (1 - np.exp(-np.maximum(time - 20e-6, 0) / 2e-6))
+    write_real(tmp_path / "settle_out.dat", time, held_with_glitch(time, level))
+    result = run(tmp_path, "settle", "recovery_us=out", "--t0", "20e-6", "--band", "0.001",
+                 "--sample", str(8.5 / 16 * 2.5e-6))
+    assert result.returncode == 0, result.stderr
+    # 2 us * ln(1000) = 13.8 us, read on the 2.5 us grid of samples
+    assert 13.8 <= figures(result.stdout)["recovery_us"] <= 13.8 + 2.5
+
+
+def test_noise_swapped_capacitances_fail(tmp_path):
+    frequency = np.linspace(1, 200e3, 101)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
+    (tmp_path / "noise_caps.dat").write_text("1e3 22e-12 1e3 20e-12\n")
+    assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
+
+
+def test_noise_garbled_capacitances_fail(tmp_path):
+    frequency = np.linspace(1, 200e3, 101)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12\n")
+    assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
+
+
+def test_folded_density_skips_the_chopped_band():
+    frequency = np.linspace(1, 1e6, 100001)
+    density = 50e-9 + 10e-6 / np.sqrt(frequency)
+    high = measure.folded_density(frequency, density, 400e3, lowest=100e3)
+    expected = math.sqrt(2 * np.trapezoid(density[frequency >= 100e3] ** 2, frequency[frequency >= 100e3]) / 400e3)
+    assert high == pytest.approx(expected, rel=1e-9)
+    assert measure.folded_density(frequency, density, 400e3) > 1.2 * high
