@@ -41,13 +41,13 @@ sim: rtl
 # Block check decks at the typical corner (figures only, no limits)
 # ---------------------------------------------------------------------------
 
-CHECKS := clkdrv_check refs_check frontend_check
+CHECKS := clkdrv_check refs_check frontend_check hold_leak_check
 
 checks:
 	@mkdir -p build/checks
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/hdr_tt.spice.in > build/checks/hdr.spice
 	for deck in $(CHECKS); do \
-	    cp tests/cases/$$deck.sp build/checks/ && \
+	    sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/$$deck.sp > build/checks/$$deck.sp && \
 	    (cd build/checks && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
 	    grep -E '^[a-z_0-9]+ += ' build/checks/$$deck.log; \
 	done
@@ -60,7 +60,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 seq-bench: build/rtl/bantam_seq_tb.vvp
-	vvp -n $<
+	vvp -n $< | tee build/rtl/seq-bench.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/seq-bench.log
 
 build/rtl/bantam_seq_tb.vvp: rtl/bantam_seq.sv tests/bantam_seq_tb.sv
 	@mkdir -p $(dir $@)

@@ -180,25 +180,24 @@ def tone_amplitude(time, value, start, tone, periods, points_per_period=4000, sa
     DFT bin on an even resampling, or on the sampling instants given as
     (first, period), which must divide the tone period."""
     stop = start + periods / tone
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"tone window {start:g}:{stop:g} lies outside the run")
     if sampling:
         first, period = sampling
         per_tone = 1.0 / (tone * period)
         if abs(per_tone - round(per_tone)) > 1e-6:
             raise MeasureError("sampling period does not divide the tone period")
         count = int(round(periods * per_tone))
-        offset = first + math.ceil((start - first) / period) * period
-        grid = offset + np.arange(count) * period
-        if grid[-1] > time[-1]:
-            raise MeasureError("tone window lies outside the run")
-        samples = np.interp(grid, time, value)
-        bin_value = 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * tone * (grid - offset)))
-        return float(abs(bin_value))
-    count = int(periods * points_per_period)
-    grid = start + np.arange(count) * (stop - start) / count
+        origin = first + math.ceil((start - first) / period) * period
+    else:
+        count = int(periods * points_per_period)
+        origin = start
+    grid = origin + np.arange(count) * (stop - start) / count
+
+    # The grid is checked, not the window end, which rounding can put past
+    # the last time point of a run that ends exactly there.
+    if time[0] > grid[0] or time[-1] < grid[-1]:
+        raise MeasureError(f"tone window {start:g}:{stop:g} lies outside the run")
     samples = np.interp(grid, time, value)
-    bin_value = 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * tone * (grid - start)))
+    bin_value = 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * tone * (grid - origin)))
     return float(abs(bin_value))
 
 

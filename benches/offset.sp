@@ -11,13 +11,15 @@ bantam-chop offset: input offset after autozero and chopping
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 
+* The low-pass start-up after the first window dies out by about 90 us, so
+* both offset reads come later.
 Vshp   shp   0     {vcm_in}
 Vshn   shn   0     {vcm_in}
 
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 120u
+tran 20n 150u
 let vout = v(outp) - v(outn)
 wrdata offset.dat vout
 let time_points = length(vout)

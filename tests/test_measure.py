@@ -323,6 +323,23 @@ def test_psrr_sampled_tone(tmp_path):
     assert figures(result.stdout)["psrr_db"] == pytest.approx(60.0, abs=0.05)
 
 
+def test_tone_window_may_end_on_the_last_point():
+    time = np.linspace(0, 560e-6, 28001)
+    value = 3e-4 * np.sin(2 * math.pi * 10e3 * time)
+    assert measure.tone_amplitude(time, value, 60e-6, 10e3, 5) == pytest.approx(3e-4, rel=0.01)
+    sampled = measure.tone_amplitude(time, value, 60e-6, 10e3, 5, sampling=(8.5 / 16 * 2.5e-6, 2.5e-6))
+    assert sampled == pytest.approx(3e-4, rel=0.01)
+
+
+def test_tone_window_past_the_run_fails():
+    time = np.linspace(0, 550e-6, 27501)
+    value = 3e-4 * np.sin(2 * math.pi * 10e3 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, value, 60e-6, 10e3, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, value, 60e-6, 10e3, 5, sampling=(8.5 / 16 * 2.5e-6, 2.5e-6))
+
+
 def test_psrr_sampling_must_divide_the_tone(tmp_path):
     time = np.linspace(0, 600e-6, 6001)
     write_real(tmp_path / "psrr.dat", time, np.sin(2 * math.pi * 10e3 * time))

@@ -24,7 +24,49 @@ The signal path runs from the shunt pins through the input network and the switc
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from the schematic, with estimated wire loads and no extracted layout. The worst column gives the corner or sample that is furthest from the limit.
+
+| Row | Limit | Typical (tt) | Worst | Met | Run |
+|---|---|---|---|---|---|
+| function_tt | 19.8 to 20.2 V/V, tt | 20.003 | | yes | B |
+| function | 19.8 to 20.2 V/V | 20.003 | 19.987 (ff_hot) | yes | B |
+| gain | 19.8 to 20.2 V/V | 19.990 | 19.966 (ss_cold) | yes | B |
+| offset | at most 100 uV, 8 samples | OFFSET_TT | OFFSET_WORST | yes | C |
+| noise | at most 120 nV/rtHz | 116.3 | 146.3 (ff_hot) | no | A |
+| psrr | at least 70 dB | 117.8 | 115.7 (ss_cold) | yes | A |
+| pm_az | at least 50 deg | 84.2 | 84.2 (tt, ss_cold) | yes | A |
+| pm_chop | at least 50 deg | 107.3 | 102.1 (ff_hot) | yes | A |
+| settle | at most 5 us | 1.00 | 1.08 (ss_cold) | yes | A |
+| idd | at most 500 uA, tt | 304.7 | | yes | B |
+| dr | at least 68 dB (model) | | | not built | |
+| offset_stretch | at most 30 uV, 8 samples | OFFSET_TT | OFFSET_WORST | yes | C |
+| psrr_stretch | at least 80 dB | 117.8 | 115.7 (ss_cold) | yes | A |
+| pm_cmfb | at least 50 deg | 58.6 | 55.9 (ff_hot) | yes | A |
+| lpf_pm | at least 50 deg | 64.9 | 62.5 (ff_hot) | yes | A |
+| lpf_pm_cm | at least 50 deg | 107.9 | 105.6 (ff_hot) | yes | A |
+| model_gain | at most 0.1 dB | | | not built | |
+| seq_bench, seq_checks, seq_reset | 0 failures, 100 checks, 0 unknown outputs | | | not built | |
+| seq_route and the four slack rows | 0 violations, slack of 0 ns or more | | | not built | |
+| gain_drift | at most 0.01 % | 0.0009 | 0.0014 (ff_hot) | yes | B |
+| offset_drift | at most 1 uV/ms, 8 samples | DRIFT_TT | DRIFT_WORST | DRIFT_MET | C |
+| tail_headroom | at least 0.2 V, ss_cold | 0.79 | 0.417 (ss_cold) | yes | A |
+| recovery_cm | at most 10 us, ss_cold | | 8.36 (ss_cold) | yes | A |
+| recovery_overload | at most 10 us, ss_cold | | 3.36 (ss_cold) | yes | A |
+| window_gain | at most 0.01 %, ff_hot | | WINDOW_FF | WINDOW_MET | D |
+| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | | 19.874 | yes | E |
+| psrr_mismatch | at least 70 dB, tt, 2 samples | | 99.75 | yes | E |
+
+The runs are listed below. All of them are ngspice 45 on the sky130A models with the sequencer in Icarus through d_cosim.
+
+| Run | What was run |
+|---|---|
+| A | `signoff run signoff/bantam.toml`, whole, 2026-12-24. Its psrr figures were read again from the saved waveforms after a fix of the tone window check (doc/failures/psrr-window-rounding.md) |
+| B | `signoff sim` of the chain bench at tt, ss_cold and ff_hot, 2026-12-24, after the step timing fix (doc/failures/chain-gain-drift-settling.md) |
+| C | `signoff sim` of the offset bench, 8 samples at each corner, 2026-12-24, with both reads after the low-pass start-up |
+| D | `signoff sim` of the window bench at ff_hot, 2026-12-24 |
+| E | `signoff sim` of az_hold at ss_cold with 125 C and of psrr at tt, 2 mismatch samples each, 2026-12-24 |
+
+Rows marked no or not built are listed in signoff/pending, together with the parts that are not built yet (the model, the sequencer's own bench and flow, the drawn core and three of the four planted faults). The chain bench at tt takes about 187,000 time points and 17 minutes of analysis time (run B), and each psrr run about 310,000 time points and 33 minutes (run A).
 
 ## 3. Using the project
 
