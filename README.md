@@ -31,7 +31,7 @@ The table below holds every row of signoff/bantam.toml: the locked rows of the s
 | function_tt | 19.8 to 20.2 V/V, tt | 20.003 | | yes | B |
 | function | 19.8 to 20.2 V/V | 20.003 | 19.987 (ff_hot) | yes | B |
 | gain | 19.8 to 20.2 V/V | 19.990 | 19.966 (ss_cold) | yes | B |
-| offset | at most 100 uV, 8 samples | OFFSET_TT | OFFSET_WORST | yes | C |
+| offset | at most 100 uV, 8 samples | 15.99 | 23.82 (ff_hot) | yes | C |
 | noise | at most 120 nV/rtHz | 116.3 | 146.3 (ff_hot) | no | A |
 | psrr | at least 70 dB | 117.8 | 115.7 (ss_cold) | yes | A |
 | pm_az | at least 50 deg | 84.2 | 84.2 (tt, ss_cold) | yes | A |
@@ -39,7 +39,7 @@ The table below holds every row of signoff/bantam.toml: the locked rows of the s
 | settle | at most 5 us | 1.00 | 1.08 (ss_cold) | yes | A |
 | idd | at most 500 uA, tt | 304.7 | | yes | B |
 | dr | at least 68 dB (model) | | | not built | |
-| offset_stretch | at most 30 uV, 8 samples | OFFSET_TT | OFFSET_WORST | yes | C |
+| offset_stretch | at most 30 uV, 8 samples | 15.99 | 23.82 (ff_hot) | yes | C |
 | psrr_stretch | at least 80 dB | 117.8 | 115.7 (ss_cold) | yes | A |
 | pm_cmfb | at least 50 deg | 58.6 | 55.9 (ff_hot) | yes | A |
 | lpf_pm | at least 50 deg | 64.9 | 62.5 (ff_hot) | yes | A |
@@ -48,11 +48,11 @@ The table below holds every row of signoff/bantam.toml: the locked rows of the s
 | seq_bench, seq_checks, seq_reset | 0 failures, 100 checks, 0 unknown outputs | | | not built | |
 | seq_route and the four slack rows | 0 violations, slack of 0 ns or more | | | not built | |
 | gain_drift | at most 0.01 % | 0.0009 | 0.0014 (ff_hot) | yes | B |
-| offset_drift | at most 1 uV/ms, 8 samples | DRIFT_TT | DRIFT_WORST | DRIFT_MET | C |
+| offset_drift | at most 1 uV/ms, 8 samples | 5.36 | 5.36 (tt sample 6) | no | C |
 | tail_headroom | at least 0.2 V, ss_cold | 0.79 | 0.417 (ss_cold) | yes | A |
 | recovery_cm | at most 10 us, ss_cold | | 8.36 (ss_cold) | yes | A |
 | recovery_overload | at most 10 us, ss_cold | | 3.36 (ss_cold) | yes | A |
-| window_gain | at most 0.01 %, ff_hot | | WINDOW_FF | WINDOW_MET | D |
+| window_gain | at most 0.01 %, ff_hot | | 0.0031 (ff_hot) | yes | D |
 | az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | | 19.874 | yes | E |
 | psrr_mismatch | at least 70 dB, tt, 2 samples | | 99.75 | yes | E |
 

@@ -10,4 +10,4 @@ The output follows each input step with the overshoot of the second-order low-pa
 
 ## 3. Fix
 
-The late +30 mV step of the chain bench is now held 70 us like the early one, so both reads see the same settling and their difference is drift alone. The window bench now holds every step 54 us and reads the last 10 us. The chain reruns (signoff sim, schematic) gave gain_drift 0.0009 % at tt, 0.00007 % at ss_cold and 0.0014 % at ff_hot.
+The late +30 mV step of the chain bench is now held 70 us like the early one, so both reads see the same settling and their difference is drift alone. The window bench now holds every step 54 us and reads the last 10 us. The chain reruns (signoff sim, schematic) gave gain_drift 0.0009 % at tt, 0.00007 % at ss_cold and 0.0014 % at ff_hot, and the window rerun at ff_hot gave 0.0031 % (19.975 before the window, 19.974 after).
