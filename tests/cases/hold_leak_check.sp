@@ -1,4 +1,4 @@
-hold leak check: autozero hold node drift at 125 C, slow corner, 1.62 V
+hold leak check: autozero hold node drift at 125 C, slow corner
 * ---------------------------------------------------------------------------
 * hold_leak_check.sp   autozero hold node drift at 125 C
 * ---------------------------------------------------------------------------
