@@ -40,9 +40,11 @@ Xfe    vdd 0 inp inn vgp vgn cfp cfn ampp ampn vref_az vref_chop lo hi lo hi hi 
 Csp    ampp  0     1p
 Csn    ampn  0     1p
 
-* DC path for the virtual ground, which the reset sets in operation
-Rvgp   vgp   vref_az 1g
-Rvgn   vgn   vref_az 1g
+* DC path for the virtual ground, which the reset sets in operation. At
+* 125 C the junction leakage pulls a node held through 1 GOhm 0.25 V low and
+* puts the input pair in triode, so the path is 100 MOhm (corner near 70 Hz).
+Rvgp   vgp   vref_az 100meg
+Rvgn   vgn   vref_az 100meg
 
 * ---------------------------------------------------------------------------
 * Capacitance at the virtual ground when the reset opens
