@@ -83,6 +83,12 @@ XMH2  AZN  AZS  HN   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XCH1  HP   VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 XCH2  HN   VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
+* Outside the window the autozero outputs are parked at VREF_AZ, the level
+* that the autozero CM loop holds them at, so the open hold switches see a
+* few millivolts instead of a floating drain and leak far less at 125 C.
+XMZP  AZP  AZB  VREF_AZ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, only leakage to carry
+XMZN  AZN  AZB  VREF_AZ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * loads, fixed part and common-mode part
 XML1A N1A  VBN1 VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 uA, long for low gm and 1/f, the loads lead the noise
 XML1B N1B  VBN1 VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
