@@ -11,12 +11,13 @@ PYTHON  ?= python3
 
 RTL     := rtl/bantam_seq.sv rtl/bantam_seq_cosim.sv
 VVP     := build/rtl/bantam_seq.vvp
+GDS     := build/layout/core.gds
 
 # corner names of the specification's process letters
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl sim checks unit seq-bench signoff test clean
+.PHONY: all rtl layout layout-png sim checks unit seq-bench signoff test clean
 
 all: rtl
 
@@ -29,6 +30,17 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+# Always redrawn: it takes seconds, and a planted fault edits the script.
+layout:
+	$(PYTHON) layout/core_layout.py --out $(GDS)
+
+layout-png: layout
+	$(PYTHON) layout/core_png.py $(GDS) doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # One bench at one corner
@@ -67,8 +79,12 @@ build/rtl/bantam_seq_tb.vvp: rtl/bantam_seq.sv tests/bantam_seq_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails.
+signoff: rtl layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/core.toml || status=1; \
+	exit $$status
 
 test: unit seq-bench signoff
 

@@ -1,0 +1,66 @@
+# bantam-chop core layout
+
+The switched op-amp `core` of cells/core.spice, with CHP1, CHP2, its six class-AB buffers and its twelve MIM capacitors, is drawn by layout/core_layout.py in Magic with the kit's own device generators (sky130::*_draw). Device sizes are read from cells/core.spice on every run, and `make layout` writes build/layout/core.gds. `make layout-png` draws doc/core_layout.png from it with layout/core_png.py.
+
+![core layout](core_layout.png)
+
+## 1. Floorplan
+
+The core is 179.2 x 155.4 um (27,849 um²), as drawn from cells/core.spice on 2026-12-24. Side A of the op-amp is placed left of the vertical axis and side B right of it, as mirror images. Device rows are stacked from the bottom as listed below, with the buffer Miller capacitors below them and the large capacitors above.
+
+| Place | Contents |
+|---|---|
+| bottom capacitors | the Miller capacitor XCM2 of each buffer, below its buffer |
+| row 1 | buffer NMOS: output devices XMON and the gate switches |
+| row 2 | buffer PMOS: output devices XMOP and the gate switches |
+| row 3 | second stages A and B, with the reset presets XMP1 and XMP2 |
+| row 4 | bias and replica in the centre, first-stage loads XML1 and XMLC beside them |
+| row 5 | input pair in the centre, nulling pair XMNA and XMNB, then the tails XMTN and XMT |
+| row 6 | CHP1, CHP2, input shorts and hold switches from the centre outward, then the outer Miller switches |
+| top capacitors | hold capacitors XCH1 and XCH2 in the centre, then XCOP and XCON, then XCOZP and XCOZN |
+
+Every transistor is a generated cell with its own guard ring. Rows are packed from the generated cells' extents. Wells of the same net abut, and wells of different nets keep 1.4 um apart. Devices wider than the row's finger limit (10 um in the buffer and input rows, 5 um elsewhere) are folded into fingers. The tails XMT and XMTN are drawn as two parallel halves, one on each side.
+
+Nets run on tracks that the script assigns. Each source, drain and body strip drops on metal1 into the channel below its row, and each gate rises on metal1 into the channel above. A channel holds metal2 tracks, packed left-edge first, in two halves that take stubs from one side only, so stubs never cross. A net that spans several channels gets one metal3 trunk in a free column near the middle of its pins. Capacitor plates reach the nearest channel on metal3 (bottom plate) or through metal4 and a via3 (top plate).
+
+Every port of `core` is labelled on its metal2 track in the top cell, and so are the internal nets of the core's own (for example TAIL, HP and HN), so that benches can probe them. P1B, P2B, AZSB and RSTB reach no device in the schematic and are labelled on short metal2 pieces at the left of the device rows.
+
+## 2. Matching
+
+The input pair is split into four equal units of two 10 um fingers (l = 1 um), placed as A B B A in one shared TAIL well. A dummy unit with gate, drain, source and body on TAIL stands at each end. Both devices therefore have the same centroid on the axis and see the same neighbours.
+
+Paired devices are mirrored about the axis, including the CHP1 and CHP2 switches, which stand in matched pairs (XMC1A with XMC1B, XMC1D with XMC1C, XMC2A with XMC2B, XMC2D with XMC2C) directly above the input pair. The hold capacitors and the outer Miller capacitors are placed symmetrically, with the two hold capacitors next to the axis.
+
+The extracted wiring capacitance of each pair of side nets is balanced within 2 fF. The estimated wire loads of the schematic are compared with the layout below (capacitance of each net to all others, `signoff extract signoff/core.toml core`, 2026-12-24).
+
+| Net | Estimated in cells/core.spice | Extracted, side A | Extracted, side B |
+|---|---|---|---|
+| INA, INB | 20 fF | 22.5 fF | 21.2 fF |
+| N1A, N1B | 20 fF | 54.8 fF | 53.9 fF |
+| GPA, GPB | 30 fF | 35.6 fF | 37.5 fF |
+| GNA, GNB | 30 fF | 25.7 fF | 24.6 fF |
+| HP, HN | 10 fF | 96.2 fF | 95.4 fF |
+| CMG | 20 fF | 25.2 fF | |
+
+Note that about 90 fF of HP and HN is the metal4 top plate over the metal3 bottom plate inside XCH1 and XCH2 (0.093 fF/um²), which Magic extracts as wiring beside the MIM device itself. Every MIM of the core carries the same addition of about 4.5 %.
+
+## 3. Verification
+
+The results below come from `signoff run` on 2026-12-24, on the extracted layout. LVS was run against a copy of cells/core.spice without its eleven estimated wire loads. They are ideal capacitors, which LVS refuses, so `signoff run signoff/core.toml` reports lvs and the planted fault open until they are removed (signoff/pending).
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck and Magic full rules | 0 errors |
+| LVS, Magic extraction and netgen | match, 117 devices and 28 ports |
+| Wiring capacitance (core.wiring_fF) | 1953 fF |
+| Planted fault tests/faults/input_unit_gate_swap.patch | caught by lvs |
+
+The row of signoff/core.toml is the phase margin of the PH1 differential loop of the core alone (benches/core_stability.sp), with the frontend cell closing the loop through Cf, the cmfb cell holding the common mode and the low-pass sampling capacitors as load. Its figures on the extracted layout are given below.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_pm_ph1 | at least 50 deg | 105.4 | 120.4 | 100.8 |
+
+Note that the row reads the first unity crossing, between 1.1 and 1.4 MHz. At ss_cold the loop gain rises again to -0.6 dB at 35 MHz, and the phase reaches -180 degrees at 47 MHz with 3.7 dB of gain margin. The schematic with its estimated wire loads shows the same shape, with -0.2 dB at 40 MHz and 2.6 dB of gain margin (`signoff sim signoff/core.toml core_stability --corner ss_cold --schematic`).
+
+The floorplan was also drawn from a copy of cells/core.spice with the first stage and the outer Miller capacitors resized (XMT 102 um, XM1A and XM1B 80 um, XML1 6 um, XMLC 8 um, XMTN 16 um, XMNA and XMNB 4 um, XM6 16 um, XM7 24 um, 34 x 34 um Miller capacitors). It gave 219.2 x 159.2 um with no DRC error and an LVS match, with no edit of the script.
