@@ -167,20 +167,4 @@ XCOZN AZN  OZN sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 XSZN1 OZN  AZ  N1B  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSZN2 OZN  AZB VBN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-CWI1  INA  VSS 20f $ estimated wire load
-CWI2  INB  VSS 20f $ estimated wire load
-CWN1  N1A  VSS 20f $ estimated wire load
-CWN2  N1B  VSS 20f $ estimated wire load
-CWP1  GPA  VSS 30f $ estimated wire load, three buffers
-CWP2  GPB  VSS 30f $ estimated wire load, three buffers
-CWG1  GNA  VSS 30f $ estimated wire load, three buffers
-CWG2  GNB  VSS 30f $ estimated wire load, three buffers
-CWH1  HP   VSS 10f $ estimated wire load
-CWH2  HN   VSS 10f $ estimated wire load
-CWC   CMG  VSS 20f $ estimated wire load
-
 .ends core

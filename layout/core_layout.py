@@ -37,6 +37,7 @@ CH_MID    = 100     # between the two halves of a channel
 CH_MIN    = 320     # nwell to nwell across a channel
 WELL_GAP  = 280     # between wells of different nets, 1.4 um
 CAP_GAP   = 400     # between capacitors and their neighbours
+GATE_STUB = 200     # widest gate stub, keeps long gates clear of the wide-metal1 rule
 CAP_EDGE  = 480     # plate edge to channel, holds the via3 pads
 CAP_PAD   = 320     # plate edge to via3 pad centre
 CAP_STUB  = 300     # plate corner to the bottom-plate stub
@@ -75,7 +76,7 @@ ROWS = [
      ["XM1A/dummy1", "XM1A/1", "XM1B/1", "XM1B/2", "XM1A/2", "XM1A/dummy2"],
      ["XMNA", "XMTN/1", "XMT/1"]),
     ("switch", 5, [],
-     ["XMC1A", "XMC1D", "XMC2A", "XMC2D", "XMS1", "XMS3", "XMH1",
+     ["XMC1A", "XMC1D", "XMC2A", "XMC2D", "XMS1", "XMS3", "XMH1", "XMZP",
       "XSP1", "XSP2", "XSP3", "XSP4", "XSZP1", "XSZP2"]),
 ]
 
@@ -84,7 +85,7 @@ CAPS_BOTTOM = [f"{b}.XCM2" for b in BUFFERS]
 
 MIRROR = dict(pair.split(":") for pair in """
     XM1A:XM1B XMNA:XMNB XMC1A:XMC1B XMC1D:XMC1C XMC2A:XMC2B XMC2D:XMC2C
-    XMS1:XMS2 XMS3:XMS4 XMH1:XMH2 XCH1:XCH2 XML1A:XML1B XMLCA:XMLCB
+    XMS1:XMS2 XMS3:XMS4 XMH1:XMH2 XMZP:XMZN XCH1:XCH2 XML1A:XML1B XMLCA:XMLCB
     XM2A:XM2B XM3A:XM3B XM4A:XM4B XM5A:XM5B XM6A:XM6B XM7A:XM7B XMP1:XMP2
     XO1A:XO1B XO2A:XO2B XOZA:XOZB XCOP:XCON XCOZP:XCOZN XSP1:XSN1 XSP2:XSN2
     XSP3:XSN3 XSP4:XSN4 XSZP1:XSZN1 XSZP2:XSZN2""".split())
@@ -383,7 +384,9 @@ def landings_of(cells, row_parts, caps_top, caps_bottom):
         for part in parts:
             cell = cells[part.cell]
             middle = cell.gates[len(cell.gates) // 2]
-            landings.append(Landing(part.nets["g"], above, part, middle[0], middle[2],
+            centre = (middle[0] + middle[2]) // 2
+            half = min(middle[2] - middle[0], GATE_STUB) // 2
+            landings.append(Landing(part.nets["g"], above, part, centre - half, centre + half,
                                     "m1", middle[3], True))
             for index, strip in enumerate(cell.strips):
                 net = part.nets["d"] if index % 2 == 0 else part.nets["s"]
