@@ -46,7 +46,7 @@ layout-png: layout
 # One bench at one corner
 # ---------------------------------------------------------------------------
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # ---------------------------------------------------------------------------
