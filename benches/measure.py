@@ -139,24 +139,27 @@ def step_ratio(time, output, source, high, low, sampling=None):
 
 
 def phase_margin(frequency, loop):
-    """Phase margin in degrees at the first unity crossing of |T|, with the
-    phase unwrapped from the lowest frequency."""
+    """Phase margin in degrees, the lowest over every downward unity
+    crossing of |T|, with the phase unwrapped from the lowest frequency.
+    A loop that rises above one again after its first crossing (an
+    output-stage peak) is judged at each later crossing too."""
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
     if np.real(loop[0]) <= 0:
         raise MeasureError("loop gain is not positive at low frequency (positive feedback or wrong sign)")
-    below = np.flatnonzero(magnitude <= 1)
-    if below.size == 0:
+    crossings = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1)) + 1
+    if crossings.size == 0:
         raise MeasureError("loop gain never falls to one")
-    k = below[0]
     phase = np.unwrap(np.angle(loop))
-    # interpolate in log magnitude against log frequency
-    x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
-    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-    share = (0 - y0) / (y1 - y0)
-    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + math.degrees(crossing_phase)
+    margins = []
+    for k in crossings:
+        # interpolate in log magnitude against log frequency
+        y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+        share = (0 - y0) / (y1 - y0)
+        crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+        margins.append(180.0 + math.degrees(crossing_phase))
+    return min(margins)
 
 
 def settling_time(time, value, t0, band):

@@ -100,6 +100,20 @@ def test_phase_margin_single_pole_is_ninety():
     assert measure.phase_margin(frequency, loop) == pytest.approx(90.0, abs=0.3)
 
 
+def test_phase_margin_takes_the_worst_later_crossing():
+    # a resonance at 30 MHz lifts the loop above one again after a
+    # well-damped first crossing near 10 MHz
+    frequency = np.logspace(0, 9, 1801)
+    s = 1j * frequency / 30e6
+    peak = 1 / (1 + 0.05 * s + s * s)
+    base = two_pole_loop(frequency, 1e4, 1e3, 1e9)
+    first = measure.phase_margin(frequency, base)
+    loop = base * peak
+    assert np.count_nonzero((np.abs(loop[:-1]) > 1) & (np.abs(loop[1:]) <= 1)) >= 2
+    assert first == pytest.approx(90.0, abs=1)
+    assert measure.phase_margin(frequency, loop) < first - 45
+
+
 def test_phase_margin_refuses_positive_feedback():
     frequency = np.logspace(0, 9, 451)
     loop = -two_pole_loop(frequency, 1e4, 1e3, 5e6)
