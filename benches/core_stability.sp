@@ -80,5 +80,6 @@ let ix = i(v.xi.vbp) - i(v.xi.vbn)
 let ti = ix / (1 - ix)
 let T = 1 / (1 / (1 + tv) + 1 / (1 + ti)) - 1
 wrdata loop_ph1.dat T
+rusage time
 .endc
 .end

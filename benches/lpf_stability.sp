@@ -333,5 +333,6 @@ let ti = i(vc2_d)/(1-i(vc2_d))
 let T = (ac15.tv*ti-1)/(ac15.tv+ti+2)
 wrdata loop_cm2b.dat T
 alter @ic2_d[acmag]=0
+rusage time
 .endc
 .end

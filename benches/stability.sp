@@ -209,5 +209,6 @@ let ix = i(v.xcmazi.vbp) + i(v.xcmazi.vbn)
 let ti = ix / (1 - ix)
 let T = 1 / (1 / (1 + tv) + 1 / (1 + ti)) - 1
 wrdata loop_cmaz.dat T
+rusage time
 .endc
 .end

@@ -50,5 +50,8 @@ set num_threads=1
 tran 5n 10u
 meas tran replica_v find v(xcore.vbpr) at=10u
 wrdata settle_replica.dat v(xcore.vbpr)
+let time_points = length(v(xcore.vbpr))
+print time_points
+rusage time
 .endc
 .end

@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# test_runstats.py   unit tests of the run statistics table
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import runstats  # noqa: E402
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_transient_run(tmp_path):
+    write_log(tmp_path / "chain" / "tt", "Doing analysis\ntime_points = 1.1399000000e+05\n"
+              "Total analysis time (seconds) = 541.102\nTotal elapsed time (seconds) = 600.5\n")
+    assert runstats.collect(tmp_path) == [("chain/tt", 113990, pytest.approx(541.102))]
+
+
+def test_two_analyses_add(tmp_path):
+    write_log(tmp_path / "noise" / "ff_hot", "Total analysis time (seconds) = 2.5\n"
+              "Total analysis time (seconds) = 0.5\n")
+    assert runstats.collect(tmp_path) == [("noise/ff_hot", None, pytest.approx(3.0))]
+
+
+def test_total_of_unequal_runs(tmp_path, capsys):
+    write_log(tmp_path / "a" / "tt", "time_points = 10\nTotal analysis time (seconds) = 60\n")
+    write_log(tmp_path / "b" / "tt", "time_points = 20\nTotal analysis time (seconds) = 120\n")
+    assert runstats.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "total analysis CPU time 180 s (3.0 min)" in out
+
+
+def test_log_without_time_fails(tmp_path):
+    write_log(tmp_path / "chain" / "tt", "time_points = 10\nngspice stopped\n")
+    with pytest.raises(runstats.StatsError):
+        runstats.collect(tmp_path)
+    assert runstats.main([str(tmp_path)]) == 1
+
+
+def test_garbled_time_is_not_read(tmp_path):
+    write_log(tmp_path / "chain" / "tt", "Total analysis time (seconds) = lots\n")
+    with pytest.raises(runstats.StatsError):
+        runstats.collect(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(runstats.StatsError):
+        runstats.collect(tmp_path)
