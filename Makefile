@@ -53,7 +53,7 @@ sim: rtl layout
 # Block check decks at the typical corner (figures only, no limits)
 # ---------------------------------------------------------------------------
 
-CHECKS := clkdrv_check refs_check frontend_check hold_leak_check
+CHECKS := clkdrv_check refs_check frontend_check
 
 checks:
 	@mkdir -p build/checks

@@ -15,12 +15,14 @@ bantam-chop az_hold: full-scale gain with drifted autozero hold capacitors
 * Hold capacitor drift
 * ---------------------------------------------------------------------------
 
-* The hold capacitors are moved after the first window by the drift of
-* 4096 chop periods (20.48 ms) at 125 C, from tests/cases/hold_leak_check.sp
-* at the slow corner (common mode -151 mV). The kit gives junction leakage
-* no mismatch, so 10 % of the common-mode drift is taken as differential.
+* The hold capacitors are moved after the first window by their drift over
+* 4096 chop periods (20.48 ms). The hold bench measures it on the core at
+* ff, 1.62 V, 125 C with the autozero outputs parked: 154 mV common mode
+* (162 mV on the schematic) and under 0.11 mV differential over mismatch.
+* The preset rounds the common mode up to 170 mV and keeps 15.1 mV of
+* differential drift, and the hold rows hold the measured drift under both.
 .param c_hold   = 1.97p
-.param dv_cm    = -0.151
+.param dv_cm    = -0.170
 .param dv_diff  = 0.0151
 .param t_shift  = 1u
 
