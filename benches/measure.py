@@ -124,6 +124,23 @@ def sampled_mean(time, value, window, first, period):
     return float(np.mean(np.interp(instants, time, value)))
 
 
+def fitted_slope(time, value, window, sampling=None):
+    """Least-squares slope (per second) of a waveform over a window, read at
+    the sampling instants (first, period) or at the time points. A fit over
+    every half-period resolves a drift far below the scatter of one read."""
+    start, stop = window
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g}:{stop:g} lies outside the run")
+    if sampling:
+        instants = sample_instants(window, *sampling)
+    else:
+        instants = time[(time >= start) & (time <= stop)]
+    if instants.size < 3:
+        raise MeasureError(f"window {start:g}:{stop:g} holds fewer than three reads")
+    values = np.interp(instants, time, value)
+    return float(np.polyfit(instants - start, values, 1)[0])
+
+
 def step_ratio(time, output, source, high, low, sampling=None):
     """Gain from the change of output over the change of input between two
     windows. With sampling = (first, period) the output is read at those
@@ -296,10 +313,10 @@ def run_offset(args):
         level = lambda window: window_mean(time, output, window)
     level_first = level(first) / args.gain
     level_second = level(second) / args.gain
-    span_ms = ((second[0] + second[1]) - (first[0] + first[1])) / 2 * 1e3
+    slope = fitted_slope(time, output, (first[0], second[1]), sampling) / args.gain
     print(f"vos_uv = {abs(level_first + level_second) / 2 * 1e6:.4g}")
     print(f"vos_signed_uv = {(level_first + level_second) / 2 * 1e6:.4g}")
-    print(f"drift_uv_per_ms = {abs(level_second - level_first) * 1e6 / span_ms:.4g}")
+    print(f"drift_uv_per_ms = {abs(slope) * 1e3:.4g}")
 
 
 def run_psrr(args):

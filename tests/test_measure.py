@@ -255,6 +255,24 @@ def test_offset_sign_and_drift(tmp_path):
         assert values["drift_uv_per_ms"] == pytest.approx(5.0, rel=1e-3)
 
 
+def test_offset_drift_fitted_over_the_span_only(tmp_path):
+    # 5 uV/ms input-referred inside the reads, a 1 mV start-up step before
+    time = np.linspace(0, 100e-6, 10001)
+    output = 20 * 5e-6 * (time / 1e-3) + np.where(time < 15e-6, 1e-3, 0.0)
+    write_real(tmp_path / "offset.dat", time, output)
+    for sample in ([], ["--sample", "21e-6", "--every", "2.5e-6"]):
+        result = run(tmp_path, "offset", "--first", "20e-6:40e-6", "--second", "60e-6:80e-6", *sample)
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["drift_uv_per_ms"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_offset_falling_drift_reads_positive(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    write_real(tmp_path / "offset.dat", time, -20 * 2e-6 * (time / 1e-3))
+    result = run(tmp_path, "offset", "--first", "20e-6:40e-6", "--second", "60e-6:80e-6")
+    assert figures(result.stdout)["drift_uv_per_ms"] == pytest.approx(2.0, rel=1e-3)
+
+
 def test_psrr_known_rejection(tmp_path):
     time = np.linspace(0, 600e-6, 60001)
     output = 0.01 + 2e-4 * np.sin(2 * math.pi * 10e3 * time)
