@@ -8,6 +8,8 @@ bantam-chop az_hold: full-scale gain with drifted autozero hold capacitors
 .param az_sel0  = {vdd}
 .param vcm_in   = 0.1
 
+.options klu reltol=1e-3
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

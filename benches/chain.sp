@@ -8,6 +8,8 @@ bantam-chop chain: gain, full-scale gain and supply current
 .param az_sel0  = 0
 .param vcm_in   = 0.1
 
+.options klu reltol=1e-3
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

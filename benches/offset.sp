@@ -8,6 +8,8 @@ bantam-chop offset: input offset after autozero and chopping
 .param az_sel0  = 0
 .param vcm_in   = 0.1
 
+.options klu
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

@@ -9,6 +9,8 @@ bantam-chop psrr: rejection of a 10 kHz tone on the supply
 .param az_sel0  = {vdd}
 .param vcm_in   = 0.1
 
+.options klu reltol=1e-3
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

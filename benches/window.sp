@@ -8,6 +8,8 @@ bantam-chop window: gain across an autozero window
 .param az_sel0  = 0
 .param vcm_in   = 0.1
 
+.options klu reltol=1e-3
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

@@ -1,0 +1,32 @@
+# Simulation options of the transient benches
+
+## 1. Settings
+
+The transient benches of the whole amplifier set their own solver options on top of the configuration's reltol = 1e-4, as listed below. The noise deck and the small-signal benches keep the defaults, because KLU breaks .noise.
+
+| Bench | Options in the deck | Reason |
+|---|---|---|
+| offset | `.options klu` | the drift row needs 0.04 uV of resolution at the input, which reltol = 1e-3 does not give |
+| chain, window, az_hold, psrr, recovery | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
+
+## 2. Comparison at the typical corner
+
+Each bench was run at tt on the same netlist (the resized core of 2026-12-24, schematic core for chain and offset, extracted core for az_hold and psrr) once with the configuration's options alone (sparse solver, reltol = 1e-4) and once with the deck's options. The runs were made with `signoff sim` and a copy of its run deck with the extra options line, on a machine loaded with up to eight other simulations, so the times compare only roughly.
+
+| Bench, figure | reltol = 1e-4, sparse | deck options | Difference |
+|---|---|---|---|
+| chain, gain | 19.9895 | 19.9891 | -0.002 % |
+| chain, fs_gain | 20.0027 | 20.0015 | -0.006 % |
+| chain, gain_late | 19.9897 | 19.9892 | -0.003 % |
+| chain, gain_drift_pct | 0.00096 | 0.00019 | both under a tenth of the 0.01 % limit |
+| chain, idd_ua | 331.5 | 331.5 | none |
+| chain, time points and analysis time | 185,656 in 1147 s | 113,990 in 541 s | 0.47x |
+| offset sample 6, vos_uv | 3.244 | 3.244 (KLU) | none, same 79,485 time points |
+| offset sample 6, drift_uv_per_ms | 0.046 | 0.046 (KLU) | none; with reltol = 1e-3 it read 0.40 |
+| offset sample 6, analysis time | 509 s | 372 s (KLU) | 0.73x |
+| az_hold, fs_gain | 19.993 | 19.993 | none |
+| az_hold, time points and analysis time | 80,760 in 933 s | 49,218 in 350 s | 0.37x |
+| psrr, psrr_db | 100.9 | 102.1 | 1.2 dB at 100 dB, 31 dB above the limit |
+| psrr, time points and analysis time | 305,356 in 3009 s | 192,769 in 1396 s | 0.46x |
+
+With reltol = 1e-3 the held offset wanders by up to 0.3 uV at the input from one read to the next after about 120 us (offset sample 6), which is why the offset bench keeps reltol = 1e-4.
