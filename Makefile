@@ -16,7 +16,7 @@ VVP     := build/rtl/bantam_seq.vvp
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl sim checks unit seq-bench signoff test clean
+.PHONY: all rtl sim checks unit seq-bench signoff test clean tables size
 
 all: rtl
 
@@ -51,6 +51,16 @@ checks:
 	    (cd build/checks && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
 	    grep -E '^[a-z_0-9]+ += ' build/checks/$$deck.log; \
 	done
+
+# ---------------------------------------------------------------------------
+# Device tables and key sizes (outside CI)
+# ---------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) sizing/tables.py
+
+size: tables
+	$(PYTHON) sizing/size.py
 
 # ---------------------------------------------------------------------------
 # Tests
