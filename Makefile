@@ -41,16 +41,24 @@ sim: rtl
 # Block check decks at the typical corner (figures only, no limits)
 # ---------------------------------------------------------------------------
 
-CHECKS := clkdrv_check refs_check frontend_check hold_leak_check
+# The block decks carry no includes, so that signoff can run them at any
+# corner. Here they get the typical header and the cells they use.
+CHECKS      := clkdrv_check refs_check frontend_check
+CHECK_CELLS := clkdrv refs frontend
 
 checks:
 	@mkdir -p build/checks
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/hdr_tt.spice.in > build/checks/hdr.spice
 	for deck in $(CHECKS); do \
-	    sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/$$deck.sp > build/checks/$$deck.sp && \
+	    { head -n 1 tests/cases/$$deck.sp; echo '.include hdr.spice'; \
+	      for cell in $(CHECK_CELLS); do echo ".include ../../cells/$$cell.spice"; done; \
+	      tail -n +2 tests/cases/$$deck.sp; } > build/checks/$$deck.sp && \
 	    (cd build/checks && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
 	    grep -E '^[a-z_0-9]+ += ' build/checks/$$deck.log; \
 	done
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/hold_leak_check.sp > build/checks/hold_leak_check.sp
+	(cd build/checks && ngspice -b hold_leak_check.sp > hold_leak_check.log 2>&1)
+	grep -E '^[a-z_0-9]+ += ' build/checks/hold_leak_check.log
 
 # ---------------------------------------------------------------------------
 # Device tables and key sizes (outside CI)

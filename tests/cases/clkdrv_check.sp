@@ -3,8 +3,7 @@ clkdrv check: skew, edges, delay and charge of the phase drivers
 * clkdrv_check.sp   phase driver skew and edge check
 * ---------------------------------------------------------------------------
 
-.include hdr.spice
-.include ../../cells/clkdrv.spice
+* models and cells come from signoff, or from make checks at tt
 
 * Every input takes the same 1 ns pulse, so the worst pair sets each figure.
 * supply and stimulus

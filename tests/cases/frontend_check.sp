@@ -3,10 +3,7 @@ frontend check: closed-loop gain, input settling and reference disturbance
 * frontend_check.sp   capacitor network gain and reset check
 * ---------------------------------------------------------------------------
 
-.include hdr.spice
-.include ../../cells/clkdrv.spice
-.include ../../cells/refs.spice
-.include ../../cells/frontend.spice
+* models and cells come from signoff, or from make checks at tt
 
 .param vd=0.06 vcm=0.9 aol=1e5
 .param tc=156.25n

@@ -3,8 +3,7 @@ refs check: reference levels, bias currents, output impedance and charge kicks
 * refs_check.sp   reference and bias mirror check
 * ---------------------------------------------------------------------------
 
-.include hdr.spice
-.include ../../cells/refs.spice
+* models and cells come from signoff, or from make checks at tt
 
 * ---------------------------------------------------------------------------
 * Supply, bias and loads
