@@ -3,11 +3,9 @@ bantam-chop recovery: common-mode step and overload
 * recovery.sp   amplifier recovery after a disturbance
 * ---------------------------------------------------------------------------
 
-* Both amplifiers share the supply, clock and reset of the fixture. Each
-* has its own 5 uA bias, because a shared source would give each half.
-* The Icarus run of the sequencer can be loaded only once per ngspice
-* process, so the second amplifier is the top level without its sequencer
-* and takes the phases of the first one (xdut.*_a).
+* The three amplifiers share the supply, clock and reset of the fixture, and
+* the other two take the phases of the first (benches/analog.inc). Each has
+* its own 5 uA bias, because a shared source would split its current.
 .param tone_amp = 0
 .param az_sel1  = 0
 .param az_sel0  = 0
@@ -15,27 +13,7 @@ bantam-chop recovery: common-mode step and overload
 
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
-
-* ---------------------------------------------------------------------------
-* Second amplifier, bantam.spice without the sequencer
-* ---------------------------------------------------------------------------
-
-.subckt bantam_analog VDD VSS INP INN OUTP OUTN IBIAS
-+      P1_A P2_A E1_A E2_A RST_A INZ_A INS_A LA_A LB_A AZ_A AZS_A HOLD_A READY_A
-
-Xdrv  VDD VSS P1_A P2_A E1_A E2_A RST_A INZ_A INS_A LA_A LB_A AZ_A AZS_A HOLD_A READY_A
-+     P1 P1B P2 P2B E1 E1B E2 E2B RST RSTB INZ INZB INS INSB LA LAB LB LBB AZ AZB AZS AZSB
-+     HOLD READY clkdrv
-Xrefs VDD VSS IBIAS VREF_AZ VREF_CHOP IBC IBM IBL1 IBL2 refs
-Xcore VDD VSS VGP VGN CFP CFN AMPP AMPN AZP AZN CMC_CHOP CMC_AZ VREF_AZ IBC
-+     P1 P1B P2 P2B E1 E1B E2 E2B AZ AZB AZS AZSB RST RSTB core
-Xcmfb VDD VSS AMPP AMPN AZP AZN VREF_CHOP VREF_AZ CMC_CHOP CMC_AZ IBM E1 E1B E2 E2B AZ AZB cmfb
-Xfe   VDD VSS INP INN VGP VGN CFP CFN AMPP AMPN VREF_AZ VREF_CHOP RST RSTB INZ INZB INS INSB frontend
-Xlpfn VDD VSS AMPP AMPN VREF_CHOP LA LAB LB LBB A1P A1N Y1P Y1N A2P A2N OUTN OUTP lpf_net
-Xlpf1 VDD VSS A1P A1N Y1P Y1N VREF_CHOP IBL1 LA LAB LB LBB lpf_opamp
-Xlpf2 VDD VSS A2P A2N OUTN OUTP VREF_CHOP IBL2 LA LAB LB LBB lpf_opamp
-
-.ends bantam_analog
+.include $ROOT/benches/analog.inc
 
 * ---------------------------------------------------------------------------
 * Common-mode step, 0 to 1.2 V at 60 us
@@ -44,6 +22,28 @@ Xlpf2 VDD VSS A2P A2N OUTN OUTP VREF_CHOP IBL2 LA LAB LB LBB lpf_opamp
 Vcm    cm    0     pwl(0 0  60u 0  61u 1.2  100u 1.2)
 Bshp   shp   0     v = v(cm) + 0.015
 Bshn   shn   0     v = v(cm) - 0.015
+
+* ---------------------------------------------------------------------------
+* Common-mode step, 1.2 V to 0 V at 60 us
+* ---------------------------------------------------------------------------
+
+* The falling step takes the virtual ground about 1.1 V below VREF_AZ, and
+* the next reset must return that charge through VREF_AZ.
+Vcmf   cmf   0     pwl(0 1.2  60u 1.2  61u 0  100u 0)
+Bfshp  fall_shp   0 v = v(cmf) + 0.015
+Bfshn  fall_shn   0 v = v(cmf) - 0.015
+
+Ibfall fall_ibias 0         5u
+Rbfall fall_ibias 0         10meg
+Rfp    fall_shp   fall_inp  1k
+Rfn    fall_shn   fall_inn  1k
+
+Xfall  vdd 0 fall_inp fall_inn fall_outp fall_outn fall_ibias
++      xdut.p1_a xdut.p2_a xdut.e1_a xdut.e2_a xdut.rst_a xdut.inz_a xdut.ins_a
++      xdut.la_a xdut.lb_a xdut.az_a xdut.azs_a xdut.hold_a xdut.ready_a
++      bantam_analog
+Cfp    fall_outp  0         2p
+Cfn    fall_outn  0         2p
 
 * ---------------------------------------------------------------------------
 * Overload, 150 mV from 50 us to 60 us
@@ -71,15 +71,21 @@ Covn   over_outn  0         2p
 
 .control
 set num_threads=1
-save v(xdut.ampp) v(xdut.ampn) v(xover.ampp) v(xover.ampn) v(outp) v(outn) v(over_outp) v(over_outn)
+save v(xdut.ampp) v(xdut.ampn) v(xover.ampp) v(xover.ampn) v(xfall.ampp) v(xfall.ampn)
+save v(outp) v(outn) v(over_outp) v(over_outn) v(fall_outp) v(fall_outn)
+save v(xfall.vgp) v(xfall.vgn) v(xfall.vref_az)
 tran 20n 100u
 let amp_cm   = v(xdut.ampp) - v(xdut.ampn)
+let amp_fall = v(xfall.ampp) - v(xfall.ampn)
 let amp_over = v(xover.ampp) - v(xover.ampn)
 let out_cm   = v(outp) - v(outn)
+let out_fall = v(fall_outp) - v(fall_outn)
 let out_over = v(over_outp) - v(over_outn)
 wrdata settle_cm.dat amp_cm
+wrdata settle_cm_fall.dat amp_fall
 wrdata settle_overload.dat amp_over
-wrdata lowpass.dat out_cm out_over
+wrdata lowpass.dat out_cm out_fall out_over
+wrdata fall_nodes.dat v(xfall.vgp) v(xfall.vgn) v(xfall.vref_az)
 let time_points = length(amp_cm)
 print time_points
 rusage time
