@@ -16,7 +16,7 @@ VVP     := build/rtl/bantam_seq.vvp
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl sim checks unit seq-bench signoff test clean tables size
+.PHONY: all rtl sim checks unit seq-bench signoff test clean tables size crossings
 
 all: rtl
 
@@ -69,6 +69,21 @@ tables:
 
 size: tables
 	$(PYTHON) sizing/size.py
+
+# ---------------------------------------------------------------------------
+# Crossings (outside CI, run once and recorded)
+# ---------------------------------------------------------------------------
+
+SIM_JOBS          ?= 2
+CROSSINGS_BENCHES := stability startup lpf_stability refs_stability refs frontend clkdrv ripple
+CROSSINGS_OUT     := build/signoff/crossings
+
+crossings: rtl
+	signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(SIM_JOBS) --out $(CROSSINGS_OUT); \
+	status=$$?; \
+	$(PYTHON) crossings/report.py $(CROSSINGS_OUT)/spec/values.csv \
+	    --run "signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(SIM_JOBS)" > doc/crossings.md && \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests

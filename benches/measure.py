@@ -283,20 +283,33 @@ def run_chain(args):
         print(f"idd_ua = {abs(current) * 1e6:.4g}")
 
 
-def run_offset(args):
-    time, (output,) = read_columns(args.file, 1)
+def offset_levels(path, args):
+    """Input-referred output level in the two offset windows of a file."""
+    time, (output,) = read_columns(path, 1)
     first, second = parse_window(args.first), parse_window(args.second)
     sampling = sampling_of(args)
     if sampling:
         level = lambda window: sampled_mean(time, output, window, *sampling)
     else:
         level = lambda window: window_mean(time, output, window)
-    level_first = level(first) / args.gain
-    level_second = level(second) / args.gain
+    return level(first) / args.gain, level(second) / args.gain
+
+
+def run_offset(args):
+    first, second = parse_window(args.first), parse_window(args.second)
+    level_first, level_second = offset_levels(args.file, args)
     span_ms = ((second[0] + second[1]) - (first[0] + first[1])) / 2 * 1e3
     print(f"vos_uv = {abs(level_first + level_second) / 2 * 1e6:.4g}")
     print(f"vos_signed_uv = {(level_first + level_second) / 2 * 1e6:.4g}")
     print(f"drift_uv_per_ms = {abs(level_second - level_first) * 1e6 / span_ms:.4g}")
+
+
+def run_shift(args):
+    reference = sum(offset_levels(args.reference, args)) / 2
+    print(f"vos_clean_uv = {reference * 1e6:.4g}")
+    for name, path in figures_from_pairs(args.figures):
+        level = sum(offset_levels(path, args)) / 2
+        print(f"{name} = {abs(level - reference) * 1e6:.4g}")
 
 
 def run_psrr(args):
@@ -358,6 +371,14 @@ def build_parser():
     offset.add_argument("--gain", type=float, default=20.0)
     offset.set_defaults(run=run_offset)
 
+    shift = commands.add_parser("shift")
+    shift.add_argument("figures", nargs="+", help="FIGURE=FILE: offset shift against the reference")
+    shift.add_argument("--reference", required=True)
+    shift.add_argument("--first", required=True)
+    shift.add_argument("--second", required=True)
+    shift.add_argument("--gain", type=float, default=20.0)
+    shift.set_defaults(run=run_shift)
+
     psrr = commands.add_parser("psrr")
     psrr.add_argument("--file", default="psrr.dat")
     psrr.add_argument("--start", type=float, required=True)
@@ -367,7 +388,7 @@ def build_parser():
     psrr.add_argument("--gain", type=float, default=20.0)
     psrr.set_defaults(run=run_psrr)
 
-    for command in (chain, offset, psrr, settle):
+    for command in (chain, offset, shift, psrr, settle):
         command.add_argument("--sample", type=float,
                              help="first instant at which the held output is read")
         command.add_argument("--every", type=float, default=2.5e-6,

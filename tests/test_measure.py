@@ -241,6 +241,30 @@ def test_offset_sign_and_drift(tmp_path):
         assert values["drift_uv_per_ms"] == pytest.approx(5.0, rel=1e-3)
 
 
+def test_shift_against_reference_both_signs(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    write_real(tmp_path / "clean.dat", time, np.full_like(time, 1e-3))
+    write_real(tmp_path / "up.dat", time, np.full_like(time, 1.2e-3))
+    write_real(tmp_path / "down.dat", time, np.full_like(time, 0.9e-3))
+    result = run(tmp_path, "shift", "--reference", "clean.dat", "up_uv=up.dat", "down_uv=down.dat",
+                 "--first", "20e-6:40e-6", "--second", "60e-6:80e-6")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["vos_clean_uv"] == pytest.approx(50.0, rel=1e-6)
+    assert values["up_uv"] == pytest.approx(10.0, rel=1e-6)
+    assert values["down_uv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_shift_missing_or_garbled_file_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 1001)
+    write_real(tmp_path / "clean.dat", time, np.zeros_like(time))
+    (tmp_path / "bad.dat").write_text("0 1\nnot numbers\n")
+    words = ["--first", "20e-6:40e-6", "--second", "60e-6:80e-6"]
+    assert run(tmp_path, "shift", "--reference", "clean.dat", "a=none.dat", *words).returncode != 0
+    assert run(tmp_path, "shift", "--reference", "clean.dat", "a=bad.dat", *words).returncode != 0
+    assert run(tmp_path, "shift", "--reference", "none.dat", "a=clean.dat", *words).returncode != 0
+
+
 def test_psrr_known_rejection(tmp_path):
     time = np.linspace(0, 600e-6, 60001)
     output = 0.01 + 2e-4 * np.sin(2 * math.pi * 10e3 * time)
