@@ -24,11 +24,8 @@ XMPR2  az_set    IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as
 * VREF_AZ buffer tail, one unit
 XMPT   az_tail   IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-* VREF_AZ output source, four units for 10 uA
-XMPS1  VREF_AZ   IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPS2  VREF_AZ   IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPS3  VREF_AZ   IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPS4  VREF_AZ   IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* VREF_AZ follower replica, one unit
+XMPF   az_follow IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---------------------------------------------------------------------------
 * NMOS bias outputs
@@ -58,10 +55,14 @@ XMNS4  VREF_CHOP nref   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2  l=2  ad=0.58  as
 * ---------------------------------------------------------------------------
 * VREF_AZ, 0.45 V
 * ---------------------------------------------------------------------------
-* Two-stage follower, PMOS input and NMOS output stage. The VG reset kicks
-* up to 0.3 pC of common-mode charge into VREF_AZ in either direction, so the
-* output sinks through its NMOS and sources its 10 uA bias, and 40 pF of MIM
-* holds the node while the loop recovers (about 0.5 MHz unity gain).
+* Two-stage follower, PMOS input and NMOS output stage, with an NMOS source
+* follower beside the output so that VREF_AZ sources as freely as it sinks.
+* The VG reset kicks up to 0.3 pC of common-mode charge into VREF_AZ in
+* either direction, and after a 1.2 V fall of the input common mode a reset
+* must return about 48 pC within its 234 ns. 40 pF of MIM holds the node
+* while the loop recovers. The source follower loads the output, so the loop
+* has a gain of 20 to 40 and about 0.17 MHz of unity gain, and the output
+* impedance stays below 100 Ohm at DC.
 
 * 5 uA into 90 kOhm, filtered
 XRAZ   az_set    VSS       VSS  sky130_fd_pr__res_high_po  w=0.35  l=89.5
@@ -75,8 +76,31 @@ XMAI2  az_gate   az_set    az_tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=16  l=2  
 XMAL1  az_mirror az_mirror VSS      VSS  sky130_fd_pr__nfet_01v8     w=4   l=4  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMAL2  az_gate   az_mirror VSS      VSS  sky130_fd_pr__nfet_01v8     w=4   l=4  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* output stage, 8x the load unit for 10 uA at the mirror VGS
+* output stage, 8x the load unit, sinks the 20 uA of the source follower
 XMAO   VREF_AZ   az_gate   VSS      VSS  sky130_fd_pr__nfet_01v8     w=32  l=4  ad=9.28   as=9.28   pd=64.58  ps=64.58
+
+* source follower replica, 2.5 uA through one follower unit into the setting
+* resistor doubled, so its gate sits one VGS above a copy of 0.45 V
+XRAF1  az_follow_src az_follow_mid VSS  sky130_fd_pr__res_high_po  w=0.35  l=89.5
+XRAF2  az_follow_mid VSS           VSS  sky130_fd_pr__res_high_po  w=0.35  l=89.5
+XMAR   az_follow az_follow az_follow_src VSS sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.5  ad=2.9  as=2.9  pd=20.58  ps=20.58
+
+* 2 pF holds the follower gate against its own gate charge
+XCAF   az_follow VSS       sky130_fd_pr__cap_mim_m3_1  w=31  l=31
+
+* Source follower, eight units, 20 uA at rest, which XMAO sinks. LVT keeps
+* the replica's PMOS unit out of triode at 1.62 V, -40 C. A fall of VREF_AZ
+* opens the follower exponentially, to 3 to 7 mA with VREF_AZ at 0 V. Half as
+* many units at rest left VG 35 to 50 mV short of VREF_AZ after the reset
+* that follows a 1.2 V fall of the input common mode.
+XMAF1  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF2  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF3  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF4  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF5  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF6  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF7  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMAF8  VDD       az_follow VREF_AZ  VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * Miller compensation, 6 pF with 46 kOhm
 XRAZC  az_gate   az_zero   VSS  sky130_fd_pr__res_high_po  w=0.35  l=45

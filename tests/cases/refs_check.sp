@@ -37,6 +37,17 @@ IKAZ  vaz   0     dc 0 ac 0 PWL(0 0 20u 0 20.01u 6u 20.05u 6u 20.06u 0 30u 0 30.
 IKCH  vchop 0     dc 0 ac 0 PWL(0 0 22u 0 22.01u 2u 22.05u 2u 22.06u 0 32u 0 32.01u -2u 32.05u -2u 32.06u 0
 +                               35u 0 35.1u -1u 40u -1u)
 
+* 44 pF of virtual ground left 1.09 V below VREF_AZ by a 1.2 V fall of the
+* input common mode, put back on VREF_AZ at 36 us for one 234 ns reset
+VPRE  pre   0     -0.64
+VPC   pc    0     PWL(0 1 35u 1 35.01u 0)
+VRC   rc    0     PWL(0 0 36u 0 36.001u 1 36.234u 1 36.235u 0)
+SPRE  pre   vgm   pc    0  swreset
+CVG   vgm   0     44p
+SRST  vgm   vgr   rc    0  swreset
+RRST  vgr   vaz   500
+.model swreset sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
 * unit test currents for the impedance sweep
 IZAZ  0     vaz   dc 0 ac 1
 IZCH  0     vchop dc 0 ac 1
@@ -62,7 +73,7 @@ echo "z_chop_400k_ohm = $&z_chop_400k"
 echo "z_chop_6m4_ohm = $&z_chop_6m4"
 
 * levels, currents and kicks
-save vaz vchop ibias vdd vmeas#branch vmc#branch vmm#branch vml1#branch vml2#branch
+save vaz vchop vgm ibias vdd vmeas#branch vmc#branch vmm#branch vml1#branch vml2#branch
 tran 5n 40u
 let vdd_v = v(vdd)[length(vdd)-1]
 meas tran vref_az_v   find v(vaz) at=19.9u
@@ -80,6 +91,9 @@ meas tran az_src_end  find v(vaz) at=30.312u
 meas tran ch_min      min v(vchop) from=22u to=23u
 meas tran ch_max      max v(vchop) from=32u to=33u
 meas tran ch_pumped   find v(vchop) at=39.9u
+meas tran fall_min    min v(vaz) from=36u to=37u
+meas tran fall_rel    find v(vgm) at=36.234u
+meas tran fall_next   find v(vaz) at=38.734u
 
 let chop_err_mv   = (vref_chop_v - vdd_v/2)*1e3
 let az_kick_mv    = vref_az_v - az_min
@@ -98,6 +112,9 @@ if ch_max - vref_chop_v > chop_kick_mv
 end
 let chop_kick_mv  = chop_kick_mv*1e3
 let chop_pump_mv  = (ch_pumped - vref_chop_v)*1e3
+let az_fall_min_v   = fall_min
+let az_fall_rel_mv  = abs(fall_rel - vref_az_v)*1e3
+let az_fall_next_mv = abs(fall_next - vref_az_v)*1e3
 let idd_total_ua  = (idd_refs + i_ibc + i_ibm + i_ibl1 + i_ibl2)*1e6
 let idd_ua        = idd_refs*1e6
 let ibc_ua        = i_ibc*1e6
@@ -119,5 +136,8 @@ echo "az_kick_mv = $&az_kick_mv"
 echo "az_left_mv = $&az_left_mv"
 echo "chop_kick_mv = $&chop_kick_mv"
 echo "chop_pump_mv = $&chop_pump_mv"
+echo "az_fall_min_v = $&az_fall_min_v"
+echo "az_fall_rel_mv = $&az_fall_rel_mv"
+echo "az_fall_next_mv = $&az_fall_next_mv"
 .endc
 .end
