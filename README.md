@@ -86,6 +86,16 @@ make test
 
 `make test` runs the unit tests of the bench measurements (pytest), the Icarus bench of the sequencer, and `signoff run signoff/bantam.toml` whole. `.ci/run` installs what is missing first and prints signoff/pending at the end.
 
+The targets below run outside CI. Their results are recorded in doc/.
+
+| Target | What it does |
+|---|---|
+| `make tables` | sweeps the kit MOSFETs at the channel lengths used in cells/ at tt, ss_cold and ff_hot, into build/tables/ (gm/ID, ID/W, gm/gds, fT) |
+| `make size` | derives the input pair, the output devices and two switches from those tables and prints them beside cells/ |
+| `make checks` | runs the block check decks of tests/cases/ at tt |
+| `make crossings` | runs each block's shortest bench and the supply ripple bench from crossings/crossings.toml, and writes doc/crossings.md |
+| `make mismatch` | runs the offset bench over 32 samples at one corner and psrr with mismatch at ss_cold and ff_hot, and writes doc/mismatch.md |
+
 ## 4. Pins
 
 The IP has the pins below.
@@ -114,5 +124,8 @@ The files are laid out as below.
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | ngspice benches, their shared fixture and measure.py, which turns their waveforms into figures |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests of measure.py, the sequencer bench, block check decks (cases/) and planted faults (faults/) |
-| doc/ | design review and the notes on design failures |
+| sizing/ | device tables and key sizes (make tables, make size) |
+| crossings/ | configuration and report of the crossings run |
+| mismatch/ | configuration and report of the long mismatch runs |
+| tests/ | unit tests of the Python scripts, the sequencer bench, block check decks (cases/) and planted faults (faults/) |
+| doc/ | design review, the notes on design failures, and the crossings and mismatch records |
