@@ -17,7 +17,7 @@ GDS     := build/layout/core.gds
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl layout layout-png sim checks unit seq-bench signoff test clean
+.PHONY: all rtl layout layout-png sim checks unit seq-bench signoff test clean tables size crossings
 
 all: rtl
 
@@ -53,16 +53,49 @@ sim: rtl layout
 # Block check decks at the typical corner (figures only, no limits)
 # ---------------------------------------------------------------------------
 
-CHECKS := clkdrv_check refs_check frontend_check
+# The block decks carry no includes, so that signoff can run them at any
+# corner. Here they get the typical header and the cells they use.
+CHECKS      := clkdrv_check refs_check frontend_check
+CHECK_CELLS := clkdrv refs frontend
 
 checks:
 	@mkdir -p build/checks
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/hdr_tt.spice.in > build/checks/hdr.spice
 	for deck in $(CHECKS); do \
-	    sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/$$deck.sp > build/checks/$$deck.sp && \
+	    { head -n 1 tests/cases/$$deck.sp; echo '.include hdr.spice'; \
+	      for cell in $(CHECK_CELLS); do echo ".include ../../cells/$$cell.spice"; done; \
+	      tail -n +2 tests/cases/$$deck.sp; } > build/checks/$$deck.sp && \
 	    (cd build/checks && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
 	    grep -E '^[a-z_0-9]+ += ' build/checks/$$deck.log; \
 	done
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' tests/cases/hold_leak_check.sp > build/checks/hold_leak_check.sp
+	(cd build/checks && ngspice -b hold_leak_check.sp > hold_leak_check.log 2>&1)
+	grep -E '^[a-z_0-9]+ += ' build/checks/hold_leak_check.log
+
+# ---------------------------------------------------------------------------
+# Device tables and key sizes (outside CI)
+# ---------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) sizing/tables.py
+
+size: tables
+	$(PYTHON) sizing/size.py
+
+# ---------------------------------------------------------------------------
+# Crossings (outside CI, run once and recorded)
+# ---------------------------------------------------------------------------
+
+SIM_JOBS          ?= 2
+CROSSINGS_BENCHES := stability startup lpf_stability refs_stability refs frontend clkdrv ripple
+CROSSINGS_OUT     := build/signoff/crossings
+
+crossings: rtl
+	signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(SIM_JOBS) --out $(CROSSINGS_OUT); \
+	status=$$?; \
+	$(PYTHON) crossings/report.py $(CROSSINGS_OUT)/spec/values.csv \
+	    --run "signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(SIM_JOBS)" > doc/crossings.md && \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests
