@@ -16,7 +16,7 @@ VVP     := build/rtl/bantam_seq.vvp
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl sim checks unit seq-bench signoff test clean tables size crossings
+.PHONY: all rtl sim checks unit seq-bench signoff test clean tables size crossings mismatch
 
 all: rtl
 
@@ -71,7 +71,7 @@ size: tables
 	$(PYTHON) sizing/size.py
 
 # ---------------------------------------------------------------------------
-# Crossings (outside CI, run once and recorded)
+# Crossings and mismatch (outside CI, each run once and recorded)
 # ---------------------------------------------------------------------------
 
 SIM_JOBS          ?= 2
@@ -83,6 +83,28 @@ crossings: rtl
 	status=$$?; \
 	$(PYTHON) crossings/report.py $(CROSSINGS_OUT)/spec/values.csv \
 	    --run "signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(SIM_JOBS)" > doc/crossings.md && \
+	exit $$status
+
+# The offset runs at the corner whose eight-sample run reads worst (ff_hot
+# on the schematic). signoff takes two samples at least, so psrr gets two.
+MISMATCH_CORNER  ?= ff_hot
+MISMATCH_SAMPLES ?= 32
+PSRR_CORNERS     ?= ss_cold,ff_hot
+PSRR_SAMPLES     ?= 2
+MISMATCH_OUT     := build/signoff/mismatch
+MISMATCH_DOC     ?= doc/mismatch.md
+
+offset_run = signoff sim mismatch/mismatch.toml offset --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(SIM_JOBS)
+psrr_run   = signoff sim mismatch/mismatch.toml psrr --corner $(PSRR_CORNERS) --samples $(PSRR_SAMPLES) -j $(SIM_JOBS)
+
+mismatch: rtl
+	status=0; \
+	$(offset_run) --out $(MISMATCH_OUT)/offset || status=1; \
+	if [ -n "$(PSRR_CORNERS)" ]; then $(psrr_run) --out $(MISMATCH_OUT)/psrr || status=1; fi; \
+	$(PYTHON) mismatch/report.py --offset $(MISMATCH_OUT)/offset/spec/values.csv \
+	    --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) --run "$(offset_run)" \
+	    $(if $(PSRR_CORNERS),--psrr $(MISMATCH_OUT)/psrr/spec/values.csv --psrr-corners $(PSRR_CORNERS) \
+	    --psrr-samples $(PSRR_SAMPLES) --run "$(psrr_run)") > $(MISMATCH_DOC) || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------------------
