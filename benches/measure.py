@@ -62,7 +62,8 @@ def read_columns(path, vectors):
 
 
 def read_capacitances(path):
-    """Cin and Ctot from one wrdata row of two scalar vectors."""
+    """Two capacitances from one wrdata row of two scalar vectors (Cin and
+    Ctot, or Cs and Cfb)."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -136,6 +137,32 @@ def step_ratio(time, output, source, high, low, sampling=None):
     else:
         level = lambda window: window_mean(time, output, window)
     return (level(high) - level(low)) / change_in
+
+
+def whole_periods(window, period):
+    """Refuse a window that does not hold a whole number of periods, because
+    a mean over part of a chop period is biased by the ripple."""
+    count = (window[1] - window[0]) / period
+    if round(count) < 1 or abs(count - round(count)) > 1e-6 * max(1.0, count):
+        raise MeasureError(f"window {window[0]:g}:{window[1]:g} is not a whole number of {period:g} s periods")
+
+
+def held_excursion(time, value, window, first, period):
+    """Largest distance of the waveform from the band between each pair of
+    consecutive held reads, so that a step of the held value is not counted."""
+    instants = sample_instants(window, first, period)
+    if instants.size < 2:
+        raise MeasureError(f"window {window[0]:g}:{window[1]:g} holds fewer than two samples")
+    held = np.interp(instants, time, value)
+    largest = 0.0
+    for k in range(instants.size - 1):
+        inside = (time > instants[k]) & (time < instants[k + 1])
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"half-period from {instants[k]:g} holds too few time points")
+        low, high = min(held[k], held[k + 1]), max(held[k], held[k + 1])
+        segment = value[inside]
+        largest = max(largest, float(np.max(np.maximum(segment - high, low - segment))))
+    return largest
 
 
 def phase_margin(frequency, loop):
@@ -222,6 +249,29 @@ def reset_ktc_density(cin, ctot, temperature_c, half_period):
     return math.sqrt(2.0 * variance * half_period)
 
 
+def lowpass_ktc_density(cs, cfb, temperature_c, half_period, gain):
+    """Input-referred density of the kT/C that Cs and Cfb take in LA and LB.
+    Per half-period and side each is sampled twice, so the differential
+    output of the low-pass carries 4 k T (Cs + Cfb) / Cfb^2, and the signal
+    gain to that output is gain * Cs / Cfb."""
+    if cs <= 0 or cfb <= 0 or gain <= 0:
+        raise MeasureError(f"low-pass values out of range: cs {cs:g}, cfb {cfb:g}, gain {gain:g}")
+    kelvin = temperature_c + 273.15
+    variance = 4.0 * BOLTZMANN * kelvin * (cs + cfb) / cfb ** 2 / (gain * cs / cfb) ** 2
+    return math.sqrt(2.0 * variance * half_period)
+
+
+def lowpass_amplifier_density(frequency, density, cs, cfb, rate, gain, lowest=0.0):
+    """Input-referred density of the first low-pass op-amp's noise at its
+    summing node (differential, V/rtHz, unity gain in LA). The charge that
+    Cs and Cfb keep moves by (Cs + Cfb) times the difference of two
+    uncorrelated samples (end of LA, end of LB) every half-period."""
+    if cs <= 0 or cfb <= 0 or gain <= 0:
+        raise MeasureError(f"low-pass values out of range: cs {cs:g}, cfb {cfb:g}, gain {gain:g}")
+    sampled = folded_density(frequency, density, rate, lowest)
+    return math.sqrt(2.0) * sampled * (cs + cfb) / (gain * cs)
+
+
 # ---------------------------------------------------------------------------
 # Subcommands
 # ---------------------------------------------------------------------------
@@ -269,10 +319,29 @@ def run_chain(args):
     time, (output, source, supply) = read_columns(args.file, 3)
     sampling = sampling_of(args)
     gains = {}
+    windows = {}
     for name, text in figures_from_pairs(args.gain):
         high, low = (parse_window(part) for part in text.split(","))
+        windows[name] = (high, low)
         gains[name] = step_ratio(time, output, source, high, low, sampling)
         print(f"{name} = {gains[name]:.6g}")
+    if args.mean:
+        name, text = figures_from_pairs([args.mean])[0]
+        means = []
+        for gain in text.split(","):
+            if gain not in windows:
+                raise MeasureError(f"--mean names a gain that was not measured: {gain}")
+            for window in windows[gain]:
+                whole_periods(window, 2 * args.every)
+            means.append(step_ratio(time, output, source, *windows[gain]))
+            print(f"{gain}_mean = {means[-1]:.6g}")
+        print(f"{name} = {max(means, key=lambda value: abs(value - args.nominal)):.6g}")
+    if args.excursion:
+        if not sampling:
+            raise MeasureError("--excursion needs --sample")
+        largest = max(held_excursion(time, output, window, *sampling)
+                      for pair in windows.values() for window in pair)
+        print(f"excursion_mv = {largest * 1e3:.4g}")
     if args.drift:
         first, second = args.drift.split(",")
         if first not in gains or second not in gains:
@@ -322,12 +391,25 @@ def run_noise(args):
         raise MeasureError("SIGNOFF_TEMP is not set")
     ktc = reset_ktc_density(cin, ctot, float(temperature), args.half)
     fold = folded_density(frequency, output, args.rate, args.lowest) / gain
+
+    lowpass_frequency, (lowpass_spectrum,) = read_columns(args.lowpass, 1)
+    cs, cfb = read_capacitances(args.lowpass_caps)
+    lowpass_ktc = lowpass_ktc_density(cs, cfb, float(temperature), args.half, gain)
+    lowpass_amplifier = lowpass_amplifier_density(lowpass_frequency, np.abs(lowpass_spectrum), cs, cfb,
+                                                  args.rate, gain, args.lowest)
+    lowpass = math.hypot(lowpass_ktc, lowpass_amplifier)
+
     print(f"noise_gain = {gain:.5g}")
     print(f"cin_pf = {cin * 1e12:.4g}")
     print(f"ctot_pf = {ctot * 1e12:.4g}")
+    print(f"cs_pf = {cs * 1e12:.4g}")
+    print(f"cfb_pf = {cfb * 1e12:.4g}")
     print(f"vn_ktc_nv = {ktc * 1e9:.4g}")
     print(f"vn_fold_nv = {fold * 1e9:.4g}")
-    print(f"vn_nv = {math.hypot(ktc, fold) * 1e9:.4g}")
+    print(f"vn_lpf_ktc_nv = {lowpass_ktc * 1e9:.4g}")
+    print(f"vn_lpf_amp_nv = {lowpass_amplifier * 1e9:.4g}")
+    print(f"vn_lpf_nv = {lowpass * 1e9:.4g}")
+    print(f"vn_nv = {math.sqrt(ktc ** 2 + fold ** 2 + lowpass ** 2) * 1e9:.4g}")
 
 
 def build_parser():
@@ -349,6 +431,11 @@ def build_parser():
     chain.add_argument("--file", default="chain.dat")
     chain.add_argument("--idd", help="window for the supply current")
     chain.add_argument("--drift", help="EARLY,LATE: two gains whose ratio is printed")
+    chain.add_argument("--mean", help="FIGURE=GAIN,...: those gains read as means over whole chop "
+                                      "periods, FIGURE the one furthest from --nominal")
+    chain.add_argument("--nominal", type=float, default=20.0)
+    chain.add_argument("--excursion", action="store_true",
+                       help="largest excursion from the held reads in the gain windows")
     chain.set_defaults(run=run_chain)
 
     offset = commands.add_parser("offset")
@@ -376,6 +463,8 @@ def build_parser():
     noise = commands.add_parser("noise")
     noise.add_argument("--file", default="noise_spec.dat")
     noise.add_argument("--caps", default="noise_caps.dat")
+    noise.add_argument("--lowpass", default="noise_lpf.dat")
+    noise.add_argument("--lowpass-caps", default="noise_lpf_caps.dat")
     noise.add_argument("--rate", type=float, default=400e3)
     noise.add_argument("--half", type=float, default=2.5e-6)
     noise.add_argument("--lowest", type=float, default=0.0,

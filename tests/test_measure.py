@@ -256,18 +256,89 @@ def test_psrr_short_run_fails(tmp_path):
     assert run(tmp_path, "psrr", "--start", "50e-6").returncode != 0
 
 
+def write_lowpass(folder, density=0.0, cs=0.53e-12, cfb=0.53e-12, top=200e3):
+    frequency = np.linspace(1, top, 20001)
+    write_real(folder / "noise_lpf.dat", frequency, np.full_like(frequency, density))
+    (folder / "noise_lpf_caps.dat").write_text(f"1e3 {cs:.6e} 1e3 {cfb:.6e}\n")
+
+
 def test_noise_terms(tmp_path):
     frequency = np.linspace(1, 200e3, 20001)
     write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 22 * 40e-9),
                np.full_like(frequency, 40e-9))
     (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_lowpass(tmp_path)
     result = run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["noise_gain"] == pytest.approx(22, rel=1e-3)
     assert values["vn_fold_nv"] == pytest.approx(40, rel=1e-3)
     assert values["vn_ktc_nv"] == pytest.approx(47.7, rel=0.01)
-    assert values["vn_nv"] == pytest.approx(math.hypot(40, 47.7), rel=0.01)
+    # 8 k T / C of 0.53 pF at 27 C, sampled at 400 kHz, over a gain of 22
+    assert values["vn_lpf_ktc_nv"] == pytest.approx(27.95 * 20 / 22, rel=0.01)
+    assert values["vn_lpf_amp_nv"] == pytest.approx(0, abs=1e-6)
+    assert values["vn_nv"] == pytest.approx(math.sqrt(40 ** 2 + 47.7 ** 2 + (27.95 * 20 / 22) ** 2), rel=0.01)
+
+
+def test_lowpass_ktc_matches_hand_figure():
+    # 12.5 uV rms a sample at the input with a gain of 20, 28 nV/rtHz at 400 kHz
+    assert measure.lowpass_ktc_density(0.53e-12, 0.53e-12, 27.0, 2.5e-6, 20.0) == pytest.approx(27.95e-9, rel=0.01)
+
+
+def test_lowpass_ktc_tells_cs_from_cfb():
+    # 4 k T (Cs + Cfb) / (gain Cs)^2: a larger Cs lowers it more than a larger Cfb
+    base = measure.lowpass_ktc_density(0.53e-12, 0.53e-12, 27.0, 2.5e-6, 20.0)
+    assert measure.lowpass_ktc_density(1.06e-12, 0.53e-12, 27.0, 2.5e-6, 20.0) == pytest.approx(
+        base * math.sqrt(3 / 8), rel=1e-6)
+    assert measure.lowpass_ktc_density(0.53e-12, 1.06e-12, 27.0, 2.5e-6, 20.0) == pytest.approx(
+        base * math.sqrt(3 / 2), rel=1e-6)
+
+
+def test_lowpass_amplifier_density_of_white_noise():
+    # 50 nV/rtHz to 1 MHz is 50 uV rms, taken twice and scaled by (Cs + Cfb) / Cs = 2
+    frequency = np.linspace(0, 1e6, 10001)
+    density = np.full_like(frequency, 50e-9)
+    sampled = 50e-6 * math.sqrt(2 / 400e3)
+    value = measure.lowpass_amplifier_density(frequency, density, 0.53e-12, 0.53e-12, 400e3, 20.0)
+    assert value == pytest.approx(math.sqrt(2) * 2 * sampled / 20, rel=1e-6)
+
+
+def test_noise_adds_the_lowpass_amplifier(tmp_path):
+    frequency = np.linspace(1, 200e3, 20001)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 20 * 40e-9),
+               np.full_like(frequency, 40e-9))
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_lowpass(tmp_path, density=50e-9, top=1e6)
+    result = run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    amplifier = math.sqrt(2) * 2 * 50e-6 * math.sqrt(2 / 400e3) / 20 * 1e9
+    assert values["vn_lpf_amp_nv"] == pytest.approx(amplifier, rel=1e-3)
+    assert values["vn_lpf_nv"] == pytest.approx(math.hypot(amplifier, 27.95), rel=0.01)
+
+
+def test_noise_without_lowpass_fails(tmp_path):
+    frequency = np.linspace(1, 200e3, 101)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
+
+
+def test_noise_garbled_lowpass_caps_fail(tmp_path):
+    frequency = np.linspace(1, 200e3, 101)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_lowpass(tmp_path)
+    (tmp_path / "noise_lpf_caps.dat").write_text("1e3 0.53e-12 1e3 nonsense\n")
+    assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
+
+
+def test_noise_zero_lowpass_cap_fails(tmp_path):
+    frequency = np.linspace(1, 200e3, 101)
+    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
+    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_lowpass(tmp_path, cs=0.0)
+    assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
 
 
 def test_noise_without_temperature_fails(tmp_path):
@@ -378,3 +449,77 @@ def test_folded_density_skips_the_chopped_band():
     expected = math.sqrt(2 * np.trapezoid(density[frequency >= 100e3] ** 2, frequency[frequency >= 100e3]) / 400e3)
     assert high == pytest.approx(expected, rel=1e-9)
     assert measure.folded_density(frequency, density, 400e3) > 1.2 * high
+
+
+# ---------------------------------------------------------------------------
+# Means over whole chop periods and excursions from the held value
+# ---------------------------------------------------------------------------
+
+HELD_READ = 8.5 / 16 * 2.5e-6
+
+
+def chain_with_dip(time, source, held_gain, dip):
+    """Held output of held_gain * source that falls by the share `dip` of
+    itself in cycles 10 to 14 of every half-period."""
+    phase = np.mod(time, 2.5e-6) / 2.5e-6
+    update = (phase > 10 / 16) & (phase < 15 / 16)
+    return held_gain * source * np.where(update, 1 - dip, 1.0)
+
+
+def test_chain_mean_reads_the_dip(tmp_path):
+    time = np.linspace(0, 100e-6, 200001)
+    source = np.where(time < 50e-6, 0.06, -0.06)
+    write_real(tmp_path / "chain.dat", time, chain_with_dip(time, source, 20.0, 0.1), source, np.zeros_like(time))
+    result = run(tmp_path, "chain", "fs_gain=20e-6:45e-6,70e-6:95e-6", "--sample", str(HELD_READ),
+                 "--mean", "gain_avg=fs_gain")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["fs_gain"] == pytest.approx(20.0, rel=1e-6)
+    assert values["fs_gain_mean"] == pytest.approx(20.0 * (1 - 0.1 * 5 / 16), rel=1e-3)
+    assert values["gain_avg"] == pytest.approx(20.0 * (1 - 0.1 * 5 / 16), rel=1e-3)
+
+
+def test_chain_mean_picks_the_furthest_in_both_orders(tmp_path):
+    time = np.linspace(0, 200e-6, 400001)
+    source = np.select([time < 50e-6, time < 100e-6, time < 150e-6], [0.03, -0.03, 0.06], -0.06)
+    output = np.where(time < 100e-6, 20.3, 19.9) * source
+    write_real(tmp_path / "chain.dat", time, output, source, np.zeros_like(time))
+    for order in ("gain,fs_gain", "fs_gain,gain"):
+        result = run(tmp_path, "chain", "gain=20e-6:45e-6,70e-6:95e-6", "fs_gain=120e-6:145e-6,170e-6:195e-6",
+                     "--mean", f"gain_avg={order}")
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["gain_mean"] == pytest.approx(20.3, rel=1e-4)
+        assert values["fs_gain_mean"] == pytest.approx(19.9, rel=1e-4)
+        assert values["gain_avg"] == pytest.approx(20.3, rel=1e-4)
+
+
+def test_chain_mean_needs_whole_chop_periods(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    source = np.where(time < 50e-6, 0.03, -0.03)
+    write_real(tmp_path / "chain.dat", time, 20 * source, source, np.zeros_like(time))
+    assert run(tmp_path, "chain", "gain=20e-6:47e-6,70e-6:95e-6", "--mean", "gain_avg=gain").returncode != 0
+
+
+def test_chain_mean_of_unknown_gain_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    source = np.where(time < 50e-6, 0.03, -0.03)
+    write_real(tmp_path / "chain.dat", time, 20 * source, source, np.zeros_like(time))
+    assert run(tmp_path, "chain", "gain=20e-6:45e-6,70e-6:95e-6", "--mean", "gain_avg=other").returncode != 0
+
+
+def test_chain_excursion_ignores_the_step_of_the_held_value(tmp_path):
+    time = np.linspace(0, 100e-6, 200001)
+    source = np.where(time < 50e-6, 0.03, -0.03)
+    output = held_with_glitch(time, 20.0 * source, glitch=-0.23)
+    write_real(tmp_path / "chain.dat", time, output, source, np.zeros_like(time))
+    result = run(tmp_path, "chain", "gain=20e-6:45e-6,40e-6:65e-6", "--sample", str(HELD_READ), "--excursion")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["excursion_mv"] == pytest.approx(230.0, rel=1e-3)
+
+
+def test_chain_excursion_needs_held_reads(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    source = np.where(time < 50e-6, 0.03, -0.03)
+    write_real(tmp_path / "chain.dat", time, 20 * source, source, np.zeros_like(time))
+    assert run(tmp_path, "chain", "gain=20e-6:45e-6,70e-6:95e-6", "--excursion").returncode != 0
