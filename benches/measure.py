@@ -261,15 +261,17 @@ def lowpass_ktc_density(cs, cfb, temperature_c, half_period, gain):
     return math.sqrt(2.0 * variance * half_period)
 
 
-def lowpass_amplifier_density(frequency, density, cs, cfb, rate, gain, lowest=0.0):
-    """Input-referred density of the first low-pass op-amp's noise at its
-    summing node (differential, V/rtHz, unity gain in LA). The charge that
-    Cs and Cfb keep moves by (Cs + Cfb) times the difference of two
-    uncorrelated samples (end of LA, end of LB) every half-period."""
+def lowpass_sampled_density(frequency, density, cs, cfb, rate, gain, lowest=0.0):
+    """Input-referred density of the noise that the first low-pass integrator
+    keeps. `density` is the differential noise of the voltage across Cs plus
+    the voltage across Cfb at the end of LA (V/rtHz), which is their charge
+    over Cfb when Cs = Cfb. LB takes an uncorrelated sample of the same size,
+    so each half-period holds two."""
     if cs <= 0 or cfb <= 0 or gain <= 0:
         raise MeasureError(f"low-pass values out of range: cs {cs:g}, cfb {cfb:g}, gain {gain:g}")
-    sampled = folded_density(frequency, density, rate, lowest)
-    return math.sqrt(2.0) * sampled * (cs + cfb) / (gain * cs)
+    if abs(cs / cfb - 1) > 0.02:
+        raise MeasureError(f"the sampled-noise probe needs Cs = Cfb, not {cs:g} and {cfb:g}")
+    return math.sqrt(2.0) * folded_density(frequency, density, rate, lowest) / gain
 
 
 # ---------------------------------------------------------------------------
@@ -395,9 +397,12 @@ def run_noise(args):
     lowpass_frequency, (lowpass_spectrum,) = read_columns(args.lowpass, 1)
     cs, cfb = read_capacitances(args.lowpass_caps)
     lowpass_ktc = lowpass_ktc_density(cs, cfb, float(temperature), args.half, gain)
-    lowpass_amplifier = lowpass_amplifier_density(lowpass_frequency, np.abs(lowpass_spectrum), cs, cfb,
-                                                  args.rate, gain, args.lowest)
-    lowpass = math.hypot(lowpass_ktc, lowpass_amplifier)
+    lowpass = lowpass_sampled_density(lowpass_frequency, np.abs(lowpass_spectrum), cs, cfb,
+                                      args.rate, gain, args.lowest)
+    # the probe holds the switch and resistor noise too, which is the kT/C
+    if lowpass < lowpass_ktc:
+        raise MeasureError("low-pass sampled noise reads below its own kT/C")
+    lowpass_amplifier = math.sqrt(lowpass ** 2 - lowpass_ktc ** 2)
 
     print(f"noise_gain = {gain:.5g}")
     print(f"cin_pf = {cin * 1e12:.4g}")

@@ -63,6 +63,53 @@ Xfe2   vdd 0 cxp cxn vgp2 vgn2 cfp2 cfn2 ampp2 ampn2 vref_az vref_chop lo hi lo 
 Ib2    ibc2  0     5u
 Ib3    ibm2  0     5u
 
+* ---------------------------------------------------------------------------
+* Low-pass held in LA
+* ---------------------------------------------------------------------------
+
+* Cs and Cfb sample the first op-amp's summing node at the end of LA, where
+* the op-amp runs at unity gain. The probe sums the voltages across both,
+* P side less N side, which is their charge over Cfb for Cs = Cfb. It holds
+* the kT/C of their switches and resistors and the noise of both op-amps as
+* the sampling resistors filter it. Inductors of 1e12 H set CMS and the
+* second summing node at DC only, as in the lpf_stability bench.
+Vlpap  lpf_ampp 0  dc {vdd/2} ac 1
+Vlpan  lpf_ampn 0  dc {vdd/2}
+Xlpfn  vdd 0 lpf_ampp lpf_ampn vref_chop hi lo lo hi lpf_a1p lpf_a1n lpf_y1p lpf_y1n
++      lpf_a2p lpf_a2n lpf_y2p lpf_y2n lpf_net
+Xlpf1  vdd 0 lpf_a1p lpf_a1n lpf_y1p lpf_y1n vref_chop lpf_ib1 hi lo lo hi lpf_opamp
+Xlpf2  vdd 0 lpf_a2p lpf_a2n lpf_y2p lpf_y2n vref_chop lpf_ib2 hi lo lo hi lpf_opamp
+Clpfp  lpf_y2p 0   2p
+Clpfn  lpf_y2n 0   2p
+Ilpf1  lpf_ib1 0   5u
+Rlpf1  lpf_ib1 0   10meg
+Ilpf2  lpf_ib2 0   5u
+Rlpf2  lpf_ib2 0   10meg
+Elpf1  lpf_e1  0   vol='v(xlpf1.vbn)+10*((v(lpf_y1p)+v(lpf_y1n))/2-v(vref_chop))'
+Llpf1  lpf_e1  xlpf1.cms 1e12
+Elpf2  lpf_e2  0   vol='v(xlpf2.vbn)+10*((v(lpf_y2p)+v(lpf_y2n))/2-v(vref_chop))'
+Llpf2  lpf_e2  xlpf2.cms 1e12
+Llpfp  lpf_y2p lpf_a2n 1e12
+Llpfn  lpf_y2n lpf_a2p 1e12
+Elpfq  lpf_q   0   vol='v(xlpfn.sip)+v(xlpfn.fbp)-v(xlpfn.sin)-v(xlpfn.fbn)-2*(v(lpf_a1n)-v(lpf_a1p))'
+
+* Passive copies in LA give Cs and Cfb as the charge that AMPP and the
+* output move into the first summing node, held with its op-amp output.
+Vlcap  lpfc_ampp 0 dc {vdd/2} ac 1
+Vlcan  lpfc_ampn 0 dc {vdd/2}
+Vlcs   lpfc_a1n  0 dc {vdd/2}
+Vlcsn  lpfc_a1p  0 dc {vdd/2}
+Vlc2   lpfc_a2   0 dc {vdd/2}
+Xlpfc  vdd 0 lpfc_ampp lpfc_ampn vref_chop hi lo lo hi lpfc_a1p lpfc_a1n lpfc_a1n lpfc_a1p
++      lpfc_a2 lpfc_a2 lpfc_a2 lpfc_a2 lpf_net
+Vldy   lpfd_y2n  0 dc {vdd/2} ac 1
+Vlda   lpfd_amp  0 dc {vdd/2}
+Vlds   lpfd_a1n  0 dc {vdd/2}
+Vldsn  lpfd_a1p  0 dc {vdd/2}
+Vld2   lpfd_a2   0 dc {vdd/2}
+Xlpfd  vdd 0 lpfd_amp lpfd_amp vref_chop hi lo lo hi lpfd_a1p lpfd_a1n lpfd_a1n lpfd_a1p
++      lpfd_a2 lpfd_a2 lpfd_a2 lpfd_y2n lpf_net
+
 .control
 set num_threads=1
 set sqrnoise=0
@@ -76,6 +123,15 @@ let ctot = abs(imag(i(vvg))) / (2*pi*1k)
 
 
 wrdata noise_caps.dat cin ctot
+
+* low-pass
+noise v(lpf_q) vlpap dec 20 1 1g
+setplot previous
+wrdata noise_lpf.dat onoise_spectrum
+ac lin 1 1k 1k
+let cs  = abs(imag(i(vlcs))) / (2*pi*1k)
+let cfb = abs(imag(i(vlds))) / (2*pi*1k)
+wrdata noise_lpf_caps.dat cs cfb
 rusage time
 .endc
 

@@ -256,33 +256,43 @@ def test_psrr_short_run_fails(tmp_path):
     assert run(tmp_path, "psrr", "--start", "50e-6").returncode != 0
 
 
-def write_lowpass(folder, density=0.0, cs=0.53e-12, cfb=0.53e-12, top=200e3):
+def write_lowpass(folder, density=1e-6, cs=0.53e-12, cfb=0.53e-12, top=200e3):
+    """Flat probe density to `top`: with top = rate / 2 the sampled density
+    equals `density`."""
     frequency = np.linspace(1, top, 20001)
     write_real(folder / "noise_lpf.dat", frequency, np.full_like(frequency, density))
     (folder / "noise_lpf_caps.dat").write_text(f"1e3 {cs:.6e} 1e3 {cfb:.6e}\n")
 
 
-def test_noise_terms(tmp_path):
+def write_core(folder, gain=22):
     frequency = np.linspace(1, 200e3, 20001)
-    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 22 * 40e-9),
+    write_real(folder / "noise_spec.dat", frequency, np.full_like(frequency, gain * 40e-9),
                np.full_like(frequency, 40e-9))
-    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
-    write_lowpass(tmp_path)
+    (folder / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+
+
+def test_noise_terms(tmp_path):
+    write_core(tmp_path)
+    # 40 nV/rtHz at the input: two samples of the probe over a gain of 22
+    write_lowpass(tmp_path, density=40e-9 * 22 / math.sqrt(2))
     result = run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["noise_gain"] == pytest.approx(22, rel=1e-3)
     assert values["vn_fold_nv"] == pytest.approx(40, rel=1e-3)
     assert values["vn_ktc_nv"] == pytest.approx(47.7, rel=0.01)
+    assert values["vn_lpf_nv"] == pytest.approx(40, rel=1e-3)
     # 8 k T / C of 0.53 pF at 27 C, sampled at 400 kHz, over a gain of 22
-    assert values["vn_lpf_ktc_nv"] == pytest.approx(27.95 * 20 / 22, rel=0.01)
-    assert values["vn_lpf_amp_nv"] == pytest.approx(0, abs=1e-6)
-    assert values["vn_nv"] == pytest.approx(math.sqrt(40 ** 2 + 47.7 ** 2 + (27.95 * 20 / 22) ** 2), rel=0.01)
+    ktc = 27.95 * 20 / 22
+    assert values["vn_lpf_ktc_nv"] == pytest.approx(ktc, rel=0.01)
+    assert values["vn_lpf_amp_nv"] == pytest.approx(math.sqrt(40 ** 2 - ktc ** 2), rel=0.01)
+    assert values["vn_nv"] == pytest.approx(math.sqrt(40 ** 2 + 47.7 ** 2 + 40 ** 2), rel=0.01)
 
 
 def test_lowpass_ktc_matches_hand_figure():
     # 12.5 uV rms a sample at the input with a gain of 20, 28 nV/rtHz at 400 kHz
     assert measure.lowpass_ktc_density(0.53e-12, 0.53e-12, 27.0, 2.5e-6, 20.0) == pytest.approx(27.95e-9, rel=0.01)
+    assert measure.lowpass_ktc_density(0.53e-12, 0.53e-12, 125.0, 2.5e-6, 20.0) == pytest.approx(32.2e-9, rel=0.01)
 
 
 def test_lowpass_ktc_tells_cs_from_cfb():
@@ -294,49 +304,42 @@ def test_lowpass_ktc_tells_cs_from_cfb():
         base * math.sqrt(3 / 2), rel=1e-6)
 
 
-def test_lowpass_amplifier_density_of_white_noise():
-    # 50 nV/rtHz to 1 MHz is 50 uV rms, taken twice and scaled by (Cs + Cfb) / Cs = 2
+def test_lowpass_sampled_density_of_white_noise():
+    # 50 nV/rtHz to 1 MHz is 50 uV rms, taken twice a half-period
     frequency = np.linspace(0, 1e6, 10001)
     density = np.full_like(frequency, 50e-9)
-    sampled = 50e-6 * math.sqrt(2 / 400e3)
-    value = measure.lowpass_amplifier_density(frequency, density, 0.53e-12, 0.53e-12, 400e3, 20.0)
-    assert value == pytest.approx(math.sqrt(2) * 2 * sampled / 20, rel=1e-6)
+    value = measure.lowpass_sampled_density(frequency, density, 1e-12, 1e-12, 400e3, 20.0)
+    assert value == pytest.approx(math.sqrt(2) * 50e-6 * math.sqrt(2 / 400e3) / 20, rel=1e-6)
 
 
-def test_noise_adds_the_lowpass_amplifier(tmp_path):
-    frequency = np.linspace(1, 200e3, 20001)
-    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 20 * 40e-9),
-               np.full_like(frequency, 40e-9))
-    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
-    write_lowpass(tmp_path, density=50e-9, top=1e6)
-    result = run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"})
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    amplifier = math.sqrt(2) * 2 * 50e-6 * math.sqrt(2 / 400e3) / 20 * 1e9
-    assert values["vn_lpf_amp_nv"] == pytest.approx(amplifier, rel=1e-3)
-    assert values["vn_lpf_nv"] == pytest.approx(math.hypot(amplifier, 27.95), rel=0.01)
+def test_lowpass_probe_needs_equal_capacitors():
+    frequency = np.linspace(0, 1e6, 101)
+    density = np.full_like(frequency, 50e-9)
+    for cs, cfb in ((1e-12, 0.5e-12), (0.5e-12, 1e-12)):
+        with pytest.raises(measure.MeasureError):
+            measure.lowpass_sampled_density(frequency, density, cs, cfb, 400e3, 20.0)
+
+
+def test_noise_lowpass_below_its_ktc_fails(tmp_path):
+    write_core(tmp_path)
+    write_lowpass(tmp_path, density=1e-9)
+    assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
 
 
 def test_noise_without_lowpass_fails(tmp_path):
-    frequency = np.linspace(1, 200e3, 101)
-    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
-    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_core(tmp_path)
     assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
 
 
 def test_noise_garbled_lowpass_caps_fail(tmp_path):
-    frequency = np.linspace(1, 200e3, 101)
-    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
-    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_core(tmp_path)
     write_lowpass(tmp_path)
     (tmp_path / "noise_lpf_caps.dat").write_text("1e3 0.53e-12 1e3 nonsense\n")
     assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
 
 
 def test_noise_zero_lowpass_cap_fails(tmp_path):
-    frequency = np.linspace(1, 200e3, 101)
-    write_real(tmp_path / "noise_spec.dat", frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 5e-8))
-    (tmp_path / "noise_caps.dat").write_text("1e3 20e-12 1e3 22e-12\n")
+    write_core(tmp_path)
     write_lowpass(tmp_path, cs=0.0)
     assert run(tmp_path, "noise", env={"SIGNOFF_TEMP": "27"}).returncode != 0
 
