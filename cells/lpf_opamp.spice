@@ -18,31 +18,31 @@ XMPM  VBN IBL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 XMNB  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS reference, 2.5 uA, weak inversion
 
 * input pair
-XMT   TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x reference, 5 uA
-XM1   N1P INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT for a VDD/2 input at 1.62 V
-XM2   N1N INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT for a VDD/2 input at 1.62 V
+XMT   TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x reference, 10 uA, twice the slew into the Miller capacitors
+XM1   N1P INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT for a VDD/2 input at 1.62 V
+XM2   N1N INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT for a VDD/2 input at 1.62 V
 
 * first-stage loads
-XMBP  N1P VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bleed, keeps the loads on with the pair off
-XMBN  N1N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bleed, keeps the loads on with the pair off
-XM3A  N1P N1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ diode, sets the common mode
-XM4A  N1N N1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ diode, sets the common mode
-XM3B  N1P N1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.3 l=1 ad=4.44 as=4.44 pd=31.18 ps=31.18 $ cross pair at 0.85 of the diode, gain x6
-XM4B  N1N N1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.3 l=1 ad=4.44 as=4.44 pd=31.18 ps=31.18 $ cross pair at 0.85 of the diode, gain x6
+XMBP  N1P VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed, keeps the loads on with the pair off
+XMBN  N1N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed, keeps the loads on with the pair off
+XM3A  N1P N1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ diode, sets the common mode
+XM4A  N1N N1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ diode, sets the common mode
+XM3B  N1P N1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30.6 l=1 ad=8.87 as=8.87 pd=61.78 ps=61.78 $ cross pair at 0.85 of the diode, gain x6
+XM4B  N1N N1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30.6 l=1 ad=8.87 as=8.87 pd=61.78 ps=61.78 $ cross pair at 0.85 of the diode, gain x6
 
 * output stage
-XM6   OUTP N1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1.5x the loads, about 5 uA, gm/ID 18 cold
-XM7   OUTN N1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1.5x the loads, about 5 uA, gm/ID 18 cold
-XM8   OUTP CMS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x reference at CMS = VBN, gm/ID 18 cold
-XM9   OUTN CMS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x reference at CMS = VBN, gm/ID 18 cold
+XM6   OUTP N1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 1.5x the loads, about 10 uA, gm/ID 18 cold
+XM7   OUTN N1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 1.5x the loads, about 10 uA, gm/ID 18 cold
+XM8   OUTP CMS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x reference at CMS = VBN, sinks the LA charge of Ce and Cfb
+XM9   OUTN CMS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x reference at CMS = VBN, sinks the LA charge of Ce and Cfb
 
 * estimated wire loads
 CWN1P N1P VSS 10f
 CWN1N N1N VSS 10f
 
 * Miller compensation
-XRZP  N1P ZP VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ zero nulling, about 1.5/gm6
-XRZN  N1N ZN VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ zero nulling, about 1.5/gm6
+XRZP  N1P ZP VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ zero nulling, about 1.5/gm6
+XRZN  N1N ZN VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ zero nulling, about 1.5/gm6
 XCCP  ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 60 deg in every configuration at ff_hot
 XCCN  ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 60 deg in every configuration at ff_hot
 .ends lpf_amp
@@ -63,12 +63,12 @@ CWCMS CMS VSS 10f $ estimated wire load
 XMLK  CMS VBN VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ leakage only, off once CMS >= VBN
 
 * sense capacitors
-XCSP  OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCSN  OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP  OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ against the gates of XM8 and XM9
+XCSN  OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ against the gates of XM8 and XM9
 
 * refresh capacitors
-XCRP  RTP RBP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ small, each transfer kicks the output
-XCRN  RTN RBN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ small, each transfer kicks the output
+XCRP  RTP RBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ as the sense capacitor, the CM error halves in each transfer
+XCRN  RTN RBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ as the sense capacitor, the CM error halves in each transfer
 
 * refresh in PB
 XSRP1 RTP PB  VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
