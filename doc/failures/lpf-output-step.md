@@ -14,4 +14,4 @@ The second integrator now moves only in LA. Cc samples the first integrator outp
 
 ## 4. Remaining behaviour
 
-A step remains at the start of LA, when Cfb and Ce connect to the outputs (about 0.23 V for 0.1 us, settled by cycle 14). Averaged over a half-period the output is about 1% below the held value, so the output must be read in cycles 0 to 9 of a half-period, never averaged over the whole half-period.
+A step remains at the start of LA, when Cfb and Ce connect to the outputs (about 0.23 V for 0.1 us, settled by cycle 14). The held read is taken in cycles 0 to 9 of a half-period. The mean over whole chop periods is held by the project row gain_avg (doc/failures/lpf-average-gain.md).
