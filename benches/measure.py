@@ -206,10 +206,16 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
-def settling_time(time, value, t0, band):
-    """Time after t0 at which the waveform last leaves +-band of its final value."""
-    final = value[-1]
-    limit = band * abs(final)
+def settling_time(time, value, t0, band, phases=1):
+    """Time after t0 at which the waveform last leaves +-band of its final
+    value. With phases > 1 the reads are taken as a periodic steady state,
+    and each is held against the last read of its own phase, as a chopped
+    output alternating between halves is."""
+    if phases < 1 or value.size < 2 * phases:
+        raise MeasureError(f"{value.size} reads cannot give {phases} phases a final value")
+    count = value.size
+    final = value[count - phases + (np.arange(count) - count) % phases]
+    limit = band * abs(np.mean(value[count - phases:]))
     if limit == 0:
         raise MeasureError("final value is zero, so a relative band has no width")
     outside = np.flatnonzero(np.abs(value - final) > limit)
@@ -334,7 +340,7 @@ def run_settle(args):
             if instants.size < 5:
                 raise MeasureError("fewer than five samples after t0")
             time, value = instants, np.interp(instants, time, value)
-        print(f"{name} = {settling_time(time, value, args.t0, args.band) * 1e6:.4g}")
+        print(f"{name} = {settling_time(time, value, args.t0, args.band, args.phases) * 1e6:.4g}")
 
 
 def run_chain(args):
@@ -463,6 +469,8 @@ def build_parser():
     settle.add_argument("figures", nargs="+")
     settle.add_argument("--t0", type=float, default=0.0)
     settle.add_argument("--band", type=float, default=0.01)
+    settle.add_argument("--phases", type=int, default=1,
+                        help="reads in one period of the steady state (2 for a chopped output)")
     settle.set_defaults(run=run_settle)
 
     chain = commands.add_parser("chain")

@@ -582,3 +582,35 @@ def test_chain_excursion_needs_held_reads(tmp_path):
     source = np.where(time < 50e-6, 0.03, -0.03)
     write_real(tmp_path / "chain.dat", time, 20 * source, source, np.zeros_like(time))
     assert run(tmp_path, "chain", "gain=20e-6:45e-6,70e-6:95e-6", "--excursion").returncode != 0
+
+
+def chopped_reads(alternation, late_phase):
+    """Reads every 2.5 us of a step that settles with a 2 us time constant,
+    alternating by +-alternation between chop halves, with a late 1% error
+    in one phase at 40 us."""
+    time = 20e-6 + 2.5e-6 * np.arange(40)
+    value = 0.6 * (1 - np.exp(-(time - 20e-6) / 2e-6))
+    value = value + alternation * np.where(np.arange(40) % 2 == 0, 1.0, -1.0)
+    late = np.flatnonzero(np.isclose(time, 40e-6 + 2.5e-6 * late_phase))
+    value[late] += 0.006
+    return time, value
+
+
+def test_settling_time_holds_each_chop_phase_to_its_own_final_value():
+    time, value = chopped_reads(0.0013, late_phase=0)
+    # the late error at 40 us sets the figure, 42.5 - 20 us
+    assert measure.settling_time(time, value, 20e-6, 0.001, phases=2) == pytest.approx(22.5e-6, rel=1e-9)
+    time, value = chopped_reads(0.0013, late_phase=1)
+    assert measure.settling_time(time, value, 20e-6, 0.001, phases=2) == pytest.approx(25e-6, rel=1e-9)
+
+
+def test_settling_time_of_chopped_reads_as_one_phase_fails():
+    time, value = chopped_reads(0.0013, late_phase=0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 20e-6, 0.001)
+
+
+def test_settling_time_needs_a_phase():
+    time, value = chopped_reads(0.0013, late_phase=0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 20e-6, 0.001, phases=0)
