@@ -17,7 +17,7 @@ GDS     := build/layout/core.gds
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl layout layout-png sim checks unit seq-bench signoff test clean tables size crossings mismatch
+.PHONY: all rtl layout extract layout-png sim checks unit seq-bench signoff test clean tables size crossings mismatch
 
 all: rtl
 
@@ -39,6 +39,10 @@ $(VVP): $(RTL)
 layout:
 	$(PYTHON) layout/core_layout.py --out $(GDS)
 
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice --out build/extracted/core_merged.spice
+
 layout-png: layout
 	$(PYTHON) layout/core_png.py $(GDS) doc/core_layout.png
 
@@ -46,7 +50,7 @@ layout-png: layout
 # One bench at one corner
 # ---------------------------------------------------------------------------
 
-sim: rtl layout
+sim: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # ---------------------------------------------------------------------------
@@ -90,7 +94,7 @@ SIM_JOBS          ?= 2
 CROSSINGS_BENCHES := stability startup lpf_stability refs_stability refs frontend clkdrv ripple
 CROSSINGS_OUT     := build/signoff/crossings
 
-crossings: rtl
+crossings: rtl extract
 	signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(SIM_JOBS) --out $(CROSSINGS_OUT); \
 	status=$$?; \
 	$(PYTHON) crossings/report.py $(CROSSINGS_OUT)/spec/values.csv \
@@ -109,7 +113,7 @@ MISMATCH_DOC     ?= doc/mismatch.md
 offset_run = signoff sim mismatch/mismatch.toml offset --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(SIM_JOBS)
 psrr_run   = signoff sim mismatch/mismatch.toml psrr --corner $(PSRR_CORNERS) --samples $(PSRR_SAMPLES) -j $(SIM_JOBS)
 
-mismatch: rtl
+mismatch: rtl extract
 	status=0; \
 	$(offset_run) --out $(MISMATCH_OUT)/offset || status=1; \
 	if [ -n "$(PSRR_CORNERS)" ]; then $(psrr_run) --out $(MISMATCH_OUT)/psrr || status=1; fi; \
@@ -135,7 +139,7 @@ build/rtl/bantam_seq_tb.vvp: rtl/bantam_seq.sv tests/bantam_seq_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # Both configurations run even when the first fails.
-signoff: rtl layout
+signoff: rtl extract
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/core.toml || status=1; \
