@@ -80,6 +80,11 @@ ROWS = [
       "XSP1", "XSP2", "XSP3", "XSP4", "XSZP1", "XSZP2"]),
 ]
 
+# Mirrored devices are drawn in fingers of their reference's width, so that
+# the kit's width-dependent threshold gives both the same shift at every
+# corner. IBC mirrors use 4 um fingers, the VBN1 loads 2 um.
+FINGER = {"XMT": 4.25, "XMTN": 4, "XMB2": 2, "XML1A": 2, "XML1B": 2}
+
 CAPS_TOP    = ["XCH1", "XCOP", "XCOZP"]
 CAPS_BOTTOM = [f"{b}.XCM2" for b in BUFFERS]
 
@@ -208,7 +213,7 @@ def plan_parts(devices, rows):
             continue
         count = split.get(base, 1)
         width = device.w / count
-        fingers = max(1, math.ceil(width / width_limit - 1e-9))
+        fingers = max(1, math.ceil(width / FINGER.get(base, width_limit) - 1e-9))
         if fingers > 1 and device.l < 0.26:
             sys.exit(f"core_layout: {base}: l={device.l} folds with alternate"
                      " gate contacts; split it into parts instead")
