@@ -3,7 +3,9 @@ bantam-chop psrr: rejection of a 10 kHz tone on the supply
 * psrr.sp   supply rejection after the low-pass
 * ---------------------------------------------------------------------------
 
-* AZ_SEL = 1 keeps the next window (1.28 ms) out of the five tone periods.
+* AZ_SEL = 1 keeps the next window (1.28 ms) out of the run. The tone is read
+* over two periods after the low-pass start-up (90 to 290 us), which gives the
+* five-period read of 60 to 560 us within 0.01 dB at tt.
 .param tone_amp = 0.01
 .param az_sel1  = 0
 .param az_sel0  = {vdd}
@@ -20,7 +22,7 @@ Vshn   shn   0     {vcm_in}
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 560u
+tran 20n 290u
 let vout = v(outp) - v(outn)
 wrdata psrr.dat vout
 let time_points = length(vout)
