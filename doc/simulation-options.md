@@ -7,7 +7,8 @@ The transient benches of the whole amplifier set their own solver options on top
 | Bench | Options in the deck | Reason |
 |---|---|---|
 | offset | `.options klu` | the drift row needs 0.04 uV of resolution at the input, which reltol = 1e-3 does not give |
-| chain, window, az_hold, psrr, recovery | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
+| chain, window, az_hold, psrr | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
+| recovery | none | not yet compared at tt |
 
 ## 2. Comparison at the typical corner
 
@@ -30,3 +31,34 @@ Each bench was run at tt on the same netlist (the resized core of 2026-12-24, sc
 | psrr, time points and analysis time | 305,356 in 3009 s | 192,769 in 1396 s | 0.46x |
 
 With reltol = 1e-3 the held offset wanders by up to 0.3 uV at the input from one read to the next after about 120 us (offset sample 6), which is why the offset bench keeps reltol = 1e-4.
+
+## 3. Merged extraction of the core
+
+Magic extracts each finger of a folded device as a MOSFET of its own, which gives the drawn core 278 devices against 72 in cells/core.spice. `make extract` merges the fingers that share model, width, length and all four nets into one instance with m and mult set to their count (layout/merge_fingers.py). The kit then evaluates the drawn finger width, and its mismatch draw divides by the area of all fingers. Every configuration simulates that netlist. The comparison below was made at tt with the sizes of 2026-12-24 before the mirror fingers were redrawn (doc/failures/core-layout-mirror-fingers.md), with `signoff sim`, once on Magic's netlist and once on the merged one.
+
+| Bench, figure | Magic's netlist | merged | Difference |
+|---|---|---|---|
+| chain, gain | 19.979 | 19.979 | none |
+| chain, fs_gain | 19.984 | 19.984 | none |
+| chain, gain_avg | 19.888 | 19.888 | none |
+| chain, gain_drift_pct | 0.001496 | 0.001377 | both under a sixth of the 0.01 % limit |
+| chain, idd_ua | 392.7 | 392.7 | none |
+| chain, time points | 111,847 | 111,742 | -0.1 % |
+| chain, analysis time | 925 s | 617 s | 0.67x, with up to ten other runs on the machine |
+| offset (nominal), vos_uv | 1.649 | 1.649 | none |
+| offset (nominal), drift_uv_per_ms | 0.0186 | 0.0351 | both under a twentieth of the 1 uV/ms limit |
+| stability, pm_az, pm_chop, pm_cmfb | 81.73, 101.5, 66.41 deg | the same | none |
+| startup, settle_us | 1.00 | 1.00 | none |
+
+A 30 us cut of the offset deck at tt took 90.6 s of analysis on Magic's netlist and 72.1 s on the merged one (0.80x), and 51.5 s with the schematic core, run side by side on the same machine.
+
+## 4. Supply rejection read
+
+The psrr bench reads the tone over two of its periods from 90 us, after the low-pass start-up, and stops at 290 us. The 560 us run of 2026-12-24 at tt (merged extraction, deck options above) gave the figures below from one waveform.
+
+| Read | tone_out_uv | psrr_db |
+|---|---|---|
+| five periods from 60 us (the former read) | 1.823 | 100.8 |
+| two periods from 90 us (the read now) | 1.825 | 100.8 |
+| two periods from 260 us | 1.814 | 100.8 |
+| three periods from 90 us | 1.820 | 100.8 |
