@@ -79,3 +79,50 @@ schematic (az_hold and psrr runs of 2026-12-24, signoff sim, 2 samples each).
 |     | symmetric netlist                          | psrr     | mismatch-coupled tone out of the band, | tt                                      |
 |     |                                            |          | 99.8 dB worst against 117.8 nominal    |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+
+A third review, of the first landing, gave the cases below. Each fix was run
+on the extracted core, except where the line says otherwise.
+
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| #   | Failing case                               | Severity | Fix                                    | Covered by                              |
++=====+============================================+==========+========================================+=========================================+
+| L1  | CI took 86 of its 120 minutes before the   | erodes   | KLU in the transient decks, reltol =   | CI log: time points and CPU time of     |
+|     | core was drawn, with the model and the     | CI time  | 1e-3 where the tt figures agree        | every run and their total; ci_time in   |
+|     | flow still to come                         |          | (doc/simulation-options.md); merged    | signoff/pending while CI is over 30     |
+|     |                                            |          | fingers in the extracted core; psrr    | minutes                                 |
+|     |                                            |          | read over two tone periods (290 us     |                                         |
+|     |                                            |          | runs); the CHP2 fault on the AC        |                                         |
+|     |                                            |          | stability bench                        |                                         |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| L2  | noise 146.3 nV/rtHz at ff_hot              | blocks   | Input pair 80/1 at 60 uA, loads 10/4,  | noise row at every corner               |
+|     |                                            | noise    | outer Miller capacitors 2.4 pF         |                                         |
+|     |                                            |          | (doc/failures/core-folded-noise.md)    |                                         |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| L3  | The estimate left out the low-pass: Cs and | blocks   | noise holds the low-pass in LA and     | noise prints vn_lpf_nv, vn_lpf_ktc_nv   |
+|     | Cfb sampled in LA and LB, and the          | noise    | adds its sampled noise                 | and vn_lpf_amp_nv                       |
+|     | low-pass op-amps' wideband noise           |          | (doc/failures/lpf-noise-estimate.md).  |                                         |
+|     |                                            |          | The case held: the term is 53.3 nV/rtHz|                                         |
+|     |                                            |          | at tt and 71.7 at ff_hot, most of it   |                                         |
+|     |                                            |          | op-amp noise. Cs and Cfb were not      |                                         |
+|     |                                            |          | enlarged                               |                                         |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| L4  | The outputs step at each start of LA, so   | blocks   | Low-pass op-amps at twice the current, | project row gain_avg at every corner;   |
+|     | the mean over chop periods missed 19.8 at  | function | so the sinks slew back twice as fast   | chain prints excursion_mv               |
+|     | ss_cold                                    |          | (doc/failures/lpf-average-gain.md).    |                                         |
+|     |                                            |          | The step remains                       |                                         |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| L5  | AZP and AZN floated outside the window,    | erodes   | NMOS switches XMZP and XMZN park AZP   | hold bench, project rows hold_drift_cm  |
+|     | and the hold switches leaked through their | offset   | and AZN at VREF_AZ outside the window  | and hold_drift_diff at ff, 1.62 V,      |
+|     | channels                                   |          |                                        | 125 C with 2 samples; az_hold takes its |
+|     |                                            |          |                                        | preset from them                        |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| L6  | A 1.2 V to 0 V input common-mode step, with| blocks   | VREF_AZ from a replica-biased NMOS     | project row recovery_cm_fall at ss_cold |
+|     | VREF_AZ sourcing only 10 uA                | function | follower that sources as freely as it  | and ff_hot                              |
+|     |                                            |          | sinks                                  |                                         |
+|     |                                            |          | (doc/failures/refs-vref-az-source.md)  |                                         |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
+| L7  | offset_drift 5.36 uV/ms in tt sample 6     | erodes   | Drift is the least-squares slope of    | offset_drift over all 24 samples        |
+|     |                                            | offset   | every held read from 90 to 150 us. The |                                         |
+|     |                                            |          | resized core reads 0.046 uV/ms in that |                                         |
+|     |                                            |          | sample, so nothing physical was found  |                                         |
++-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+

@@ -123,9 +123,10 @@ The files are laid out as below.
 | cells/ | one block per file, and the top level bantam.spice |
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | ngspice benches, their shared fixture and measure.py, which turns their waveforms into figures |
-| signoff/ | configuration, the copy of the locked limits, and the pending list |
+| layout/ | the core's layout script (make layout), the finger merge of its extraction (make extract) and the picture script (make layout-png) |
+| signoff/ | configurations of the amplifier and of the drawn core, the copy of the locked limits, and the pending list |
 | sizing/ | device tables and key sizes (make tables, make size) |
 | crossings/ | configuration and report of the crossings run |
 | mismatch/ | configuration and report of the long mismatch runs |
 | tests/ | unit tests of the Python scripts, the sequencer bench, block check decks (cases/) and planted faults (faults/) |
-| doc/ | design review, the notes on design failures, and the crossings and mismatch records |
+| doc/ | design review, the notes on design failures, the core layout (layout.md), the solver settings and their comparison (simulation-options.md), and the crossings and mismatch records |

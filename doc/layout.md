@@ -6,7 +6,7 @@ The switched op-amp `core` of cells/core.spice, with CHP1, CHP2, its six class-A
 
 ## 1. Floorplan
 
-The core is 179.2 x 155.4 um (27,849 um²), as drawn from cells/core.spice on 2026-12-24. Side A of the op-amp is placed left of the vertical axis and side B right of it, as mirror images. Device rows are stacked from the bottom as listed below, with the buffer Miller capacitors below them and the large capacitors above.
+The core is 219.2 x 169.9 um (37,244 um²), as drawn from cells/core.spice on 2026-12-24. Side A of the op-amp is placed left of the vertical axis and side B right of it, as mirror images. Device rows are stacked from the bottom as listed below, with the buffer Miller capacitors below them and the large capacitors above.
 
 | Place | Contents |
 |---|---|
@@ -19,7 +19,7 @@ The core is 179.2 x 155.4 um (27,849 um²), as drawn from cells/core.spice on 20
 | row 6 | CHP1, CHP2, input shorts and hold switches from the centre outward, then the outer Miller switches |
 | top capacitors | hold capacitors XCH1 and XCH2 in the centre, then XCOP and XCON, then XCOZP and XCOZN |
 
-Every transistor is a generated cell with its own guard ring. Rows are packed from the generated cells' extents. Wells of the same net abut, and wells of different nets keep 1.4 um apart. Devices wider than the row's finger limit (10 um in the buffer and input rows, 5 um elsewhere) are folded into fingers. The tails XMT and XMTN are drawn as two parallel halves, one on each side.
+Every transistor is a generated cell with its own guard ring. Rows are packed from the generated cells' extents. Wells of the same net abut, and wells of different nets keep 1.4 um apart. Devices wider than the row's finger limit (10 um in the buffer and input rows, 5 um elsewhere) are folded into fingers. A mirror is folded into fingers of its reference's width instead (FINGER in the script): 4 um for the devices on IBC (4.25 um for the 102 um tail XMT) and 2 um for the first-stage loads XML1A and XML1B and their diode XMB2, because the kit's threshold shift at a corner depends on the drawn finger width (doc/failures/core-layout-mirror-fingers.md). The tails XMT and XMTN are drawn as two parallel halves, one on each side.
 
 Nets run on tracks that the script assigns. Each source, drain and body strip drops on metal1 into the channel below its row, and each gate rises on metal1 into the channel above. A channel holds metal2 tracks, packed left-edge first, in two halves that take stubs from one side only, so stubs never cross. A net that spans several channels gets one metal3 trunk in a free column near the middle of its pins. Capacitor plates reach the nearest channel on metal3 (bottom plate) or through metal4 and a via3 (top plate).
 
@@ -31,28 +31,32 @@ The input pair is split into four equal units of two 10 um fingers (l = 1 um), p
 
 Paired devices are mirrored about the axis, including the CHP1 and CHP2 switches, which stand in matched pairs (XMC1A with XMC1B, XMC1D with XMC1C, XMC2A with XMC2B, XMC2D with XMC2C) directly above the input pair. The hold capacitors and the outer Miller capacitors are placed symmetrically, with the two hold capacitors next to the axis.
 
-The extracted wiring capacitance of each pair of side nets is balanced within 2 fF. The estimated wire loads of the schematic are compared with the layout below (capacitance of each net to all others, `signoff extract signoff/core.toml core`, 2026-12-24).
+The extracted wiring capacitance of each pair of side nets is balanced within 2.4 fF. The wire loads that cells/core.spice carried before the core was drawn are compared with the layout below (capacitance of each net to all others in `signoff extract signoff/core.toml core`, 2026-12-24, with the mirror fingers redrawn).
 
-| Net | Estimated in cells/core.spice | Extracted, side A | Extracted, side B |
+| Net | Estimated before drawing | Extracted, side A | Extracted, side B |
 |---|---|---|---|
-| INA, INB | 20 fF | 22.5 fF | 21.2 fF |
-| N1A, N1B | 20 fF | 54.8 fF | 53.9 fF |
-| GPA, GPB | 30 fF | 35.6 fF | 37.5 fF |
-| GNA, GNB | 30 fF | 25.7 fF | 24.6 fF |
-| HP, HN | 10 fF | 96.2 fF | 95.4 fF |
-| CMG | 20 fF | 25.2 fF | |
+| INA, INB | 20 fF | 32.2 fF | 29.8 fF |
+| N1A, N1B | 20 fF | 67.5 fF | 66.4 fF |
+| GPA, GPB | 30 fF | 34.5 fF | 34.7 fF |
+| GNA, GNB | 30 fF | 26.2 fF | 25.7 fF |
+| HP, HN | 10 fF | 96.1 fF | 96.5 fF |
+| CMG | 20 fF | 29.6 fF | |
 
 Note that about 90 fF of HP and HN is the metal4 top plate over the metal3 bottom plate inside XCH1 and XCH2 (0.093 fF/um²), which Magic extracts as wiring beside the MIM device itself. Every MIM of the core carries the same addition of about 4.5 %.
 
-## 3. Verification
+## 3. Extraction used by the amplifier benches
 
-The results below come from `signoff run` on 2026-12-24, on the extracted layout. LVS was run against a copy of cells/core.spice without its eleven estimated wire loads. They are ideal capacitors, which LVS refuses, so `signoff run signoff/core.toml` reports lvs and the planted fault open until they are removed (signoff/pending).
+Magic extracts every finger of a folded device as a MOSFET of its own (278 in all). `make extract` writes that netlist with `signoff extract signoff/core.toml core` and merges the fingers that share model, width, length and nets into one instance with m and mult set to their count (layout/merge_fingers.py), which leaves 108. The kit then evaluates the drawn finger width, and its mismatch draw divides by the area of all fingers. signoff/bantam.toml, crossings/ and mismatch/ simulate the merged netlist (extracted key of the core cell), and signoff/core.toml simulates Magic's. The comparison of both at tt is in doc/simulation-options.md.
+
+## 4. Verification
+
+The results below come from `signoff run signoff/core.toml` on 2026-12-24, on the extracted layout, after the mirror fingers were redrawn.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | 0 errors |
-| LVS, Magic extraction and netgen | match, 117 devices and 28 ports |
-| Wiring capacitance (core.wiring_fF) | 1953 fF |
+| LVS, Magic extraction and netgen | match, 119 devices and 28 ports |
+| Wiring capacitance (core.wiring_fF) | 2676 fF |
 | Planted fault tests/faults/input_unit_gate_swap.patch | caught by lvs |
 
 The row of signoff/core.toml is the phase margin of the PH1 differential loop of the core alone (benches/core_stability.sp), with the frontend cell closing the loop through Cf, the cmfb cell holding the common mode and the low-pass sampling capacitors as load. Its figures on the extracted layout are given below.
