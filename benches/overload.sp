@@ -8,6 +8,8 @@ bantam-chop overload: recovery from a 150 mV differential input
 .param az_sel0  = 0
 .param vcm_over = 0.1
 
+.options klu reltol=1e-3
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

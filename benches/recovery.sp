@@ -7,6 +7,8 @@ bantam-chop recovery: rising input common-mode step
 .param az_sel1  = 0
 .param az_sel0  = 0
 
+.options klu reltol=1e-3
+
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
 

@@ -7,8 +7,7 @@ The transient benches of the whole amplifier set their own solver options on top
 | Bench | Options in the deck | Reason |
 |---|---|---|
 | offset | `.options klu` | the drift row needs 0.04 uV of resolution at the input, which reltol = 1e-3 does not give |
-| chain, window, az_hold, psrr | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
-| recovery | none | not yet compared at tt |
+| chain, window, az_hold, psrr, recovery, recovery_fall, overload | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
 
 ## 2. Comparison at the typical corner
 
@@ -29,6 +28,15 @@ Each bench was run at tt on the same netlist (the resized core of 2026-12-24, sc
 | az_hold, time points and analysis time | 80,760 in 933 s | 49,218 in 350 s | 0.37x |
 | psrr, psrr_db | 100.9 | 102.1 | 1.2 dB at 100 dB, 31 dB above the limit |
 | psrr, time points and analysis time | 305,356 in 3009 s | 192,769 in 1396 s | 0.46x |
+
+The recovery figures were compared on the deck that held all three disturbances in three amplifiers before it was split into recovery, recovery_fall and overload (extracted core, merged fingers, 2026-12-24).
+
+| Bench, figure | reltol = 1e-4, sparse | deck options | Difference |
+|---|---|---|---|
+| recovery_cm_us | 5.859 | 5.859 | none |
+| recovery_cm_fall_us | 3.359 | 3.359 | none |
+| recovery_overload_us | 3.359 | 3.359 | none |
+| time points and analysis time | 57,658 in 3232 s | 35,538 in 1583 s | 0.49x |
 
 With reltol = 1e-3 the held offset wanders by up to 0.3 uV at the input from one read to the next after about 120 us (offset sample 6), which is why the offset bench keeps reltol = 1e-4.
 
