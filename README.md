@@ -24,49 +24,62 @@ The signal path runs from the shunt pins through the input network and the switc
 
 ## 2. Results
 
-The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from the schematic, with estimated wire loads and no extracted layout. The worst column gives the corner or sample that is furthest from the limit.
+The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run A, on the extracted core (capacitance only, fingers merged) with every other block from its schematic. The worst column gives the corner or sample that is furthest from the limit.
 
-| Row | Limit | Typical (tt) | Worst | Met | Run |
-|---|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V, tt | 20.003 | | yes | B |
-| function | 19.8 to 20.2 V/V | 20.003 | 19.987 (ff_hot) | yes | B |
-| gain | 19.8 to 20.2 V/V | 19.990 | 19.966 (ss_cold) | yes | B |
-| offset | at most 100 uV, 8 samples | 15.99 | 23.82 (ff_hot) | yes | C |
-| noise | at most 120 nV/rtHz | 116.3 | 146.3 (ff_hot) | no | A |
-| psrr | at least 70 dB | 117.8 | 115.7 (ss_cold) | yes | A |
-| pm_az | at least 50 deg | 84.2 | 84.2 (tt, ss_cold) | yes | A |
-| pm_chop | at least 50 deg | 107.3 | 102.1 (ff_hot) | yes | A |
-| settle | at most 5 us | 1.00 | 1.08 (ss_cold) | yes | A |
-| idd | at most 500 uA, tt | 304.7 | | yes | B |
-| dr | at least 68 dB (model) | | | not built | |
-| offset_stretch | at most 30 uV, 8 samples | 15.99 | 23.82 (ff_hot) | yes | C |
-| psrr_stretch | at least 80 dB | 117.8 | 115.7 (ss_cold) | yes | A |
-| pm_cmfb | at least 50 deg | 58.6 | 55.9 (ff_hot) | yes | A |
-| lpf_pm | at least 50 deg | 64.9 | 62.5 (ff_hot) | yes | A |
-| lpf_pm_cm | at least 50 deg | 107.9 | 105.6 (ff_hot) | yes | A |
-| model_gain | at most 0.1 dB | | | not built | |
-| seq_bench, seq_checks, seq_reset | 0 failures, 100 checks, 0 unknown outputs | | | not built | |
-| seq_route and the four slack rows | 0 violations, slack of 0 ns or more | | | not built | |
-| gain_drift | at most 0.01 % | 0.0009 | 0.0014 (ff_hot) | yes | B |
-| offset_drift | at most 1 uV/ms, 8 samples | 5.36 | 5.36 (tt sample 6) | no | C |
-| tail_headroom | at least 0.2 V, ss_cold | 0.79 | 0.417 (ss_cold) | yes | A |
-| recovery_cm | at most 10 us, ss_cold | | 8.36 (ss_cold) | yes | A |
-| recovery_overload | at most 10 us, ss_cold | | 3.36 (ss_cold) | yes | A |
-| window_gain | at most 0.01 %, ff_hot | | 0.0031 (ff_hot) | yes | D |
-| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | | 19.874 | yes | E |
-| psrr_mismatch | at least 70 dB, tt, 2 samples | | 99.75 | yes | E |
+| Row | Limit | Typical (tt) | Worst | Met |
+|---|---|---|---|---|
+| function_tt | 19.8 to 20.2 V/V, tt | 19.989 | | yes |
+| function | 19.8 to 20.2 V/V | 19.989 | 19.966 (ss_cold) | yes |
+| gain | 19.8 to 20.2 V/V | 19.986 | 19.963 (ss_cold) | yes |
+| offset | at most 100 uV, 8 samples | 25.74 (sample 6) | 44.82 (ss_cold sample 1) | yes |
+| noise | at most 120 nV/rtHz | 96.1 | 117.8 (ff_hot) | yes |
+| psrr | at least 70 dB | 110.8 | 99.5 (ss_cold) | yes |
+| pm_az | at least 50 deg | 81.8 | 81.8 (tt) | yes |
+| pm_chop | at least 50 deg | 102.6 | 97.7 (ff_hot) | yes |
+| settle | at most 5 us | 1.00 | 1.00 (ss_cold) | yes |
+| idd | at most 500 uA, tt | 400.6 | | yes |
+| dr | at least 68 dB (model) | | | not built |
+| offset_stretch | at most 30 uV, 8 samples | 25.74 (sample 6) | 44.82 (ss_cold sample 1) | no (stretch) |
+| psrr_stretch | at least 80 dB | 110.8 | 99.5 (ss_cold) | yes |
+| pm_cmfb | at least 50 deg | 69.1 | 67.2 (ss_cold) | yes |
+| lpf_pm | at least 50 deg | 60.5 | 57.6 (ff_hot) | yes |
+| lpf_pm_cm | at least 50 deg | 109.4 | 106.5 (ff_hot) | yes |
+| model_gain | at most 0.1 dB | | | not built |
+| seq_bench, seq_checks, seq_reset | 0 failures, 100 checks, 0 unknown outputs | | | not built |
+| seq_route and the four slack rows | 0 violations, slack of 0 ns or more | | | not built |
+| psrr_mismatch | at least 70 dB, tt, 2 samples | | 99.59 (sample 1) | yes |
+| window_gain | at most 0.01 %, ff_hot | | 0.0040 (ff_hot) | yes |
+| recovery_cm | at most 10 us, ss_cold and ff_hot | | 8.36 (ss_cold) | yes |
+| recovery_cm_fall | at most 10 us, ss_cold and ff_hot | | 3.36 (ss_cold, ff_hot) | yes |
+| recovery_overload | at most 10 us, ss_cold | | 3.36 (ss_cold) | yes |
+| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | | 19.872 (sample 1) | yes |
+| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | | 153.8 (sample 1) | yes |
+| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | | 0.10 (sample 2) | yes |
+| gain_drift | at most 0.01 % | 0.0011 | 0.0017 (ff_hot) | yes |
+| gain_avg | 19.8 to 20.2 V/V | 19.895 | 19.824 (ss_cold) | yes |
+| offset_drift | at most 1 uV/ms, 8 samples | 2.09 (sample 2) | 3.21 (ss_cold sample 3) | no |
+| tail_headroom | at least 0.2 V, ss_cold | 0.79 | 0.412 (ss_cold) | yes |
+| refs_pm_az | at least 50 deg | 100.0 | 97.9 (ff_hot) | yes |
+| refs_pm_chop | at least 50 deg | 79.6 | 72.0 (ff_hot) | yes |
+
+The rows below were also run with the schematic of the core (run B), beside the extracted core of run A.
+
+| Row | Corner | Schematic | Extracted |
+|---|---|---|---|
+| gain | tt, ss_cold, ff_hot | 19.983, 19.957, 19.977 | 19.986, 19.963, 19.976 |
+| function | tt, ss_cold, ff_hot | 19.983, 19.959, 19.980 | 19.989, 19.966, 19.980 |
+| pm_az | tt, ss_cold, ff_hot | 81.9, 82.6, 82.7 deg | 81.8, 84.1, 82.8 deg |
+| pm_chop | tt, ss_cold, ff_hot | 103.2, 120.0, 98.3 deg | 102.6, 119.5, 97.7 deg |
+| settle | tt, ss_cold, ff_hot | 1.00, 1.00, 1.00 us | 1.00, 1.00, 1.00 us |
 
 The runs are listed below. All of them are ngspice 45 on the sky130A models with the sequencer in Icarus through d_cosim.
 
 | Run | What was run |
 |---|---|
-| A | `signoff run signoff/bantam.toml`, whole, 2026-12-24. Its psrr figures were read again from the saved waveforms after a fix of the tone window check (doc/failures/psrr-window-rounding.md) |
-| B | `signoff sim` of the chain bench at tt, ss_cold and ff_hot, 2026-12-24, after the step timing fix (doc/failures/chain-gain-drift-settling.md) |
-| C | `signoff sim` of the offset bench, 8 samples at each corner, 2026-12-24, with both reads after the low-pass start-up |
-| D | `signoff sim` of the window bench at ff_hot, 2026-12-24 |
-| E | `signoff sim` of az_hold at ss_cold with 125 C and of psrr at tt, 2 mismatch samples each, 2026-12-24 |
+| A | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/bantam.toml` and `signoff run signoff/core.toml` |
+| B | `signoff sim signoff/bantam.toml chain stability startup --corner CORNER --schematic` at tt, ss_cold and ff_hot, 2026-12-24 |
 
-Rows marked no or not built are listed in signoff/pending, together with the parts that are not built yet (the model, the sequencer's own bench and flow, the drawn core and three of the four planted faults). The chain bench at tt takes about 187,000 time points and 17 minutes of analysis time (run B), and each psrr run about 310,000 time points and 33 minutes (run A).
+Rows marked no or not built are listed in signoff/pending, together with the parts that are not built yet (the model, the sequencer's own bench and flow, and two of the planted faults). The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The whole `.ci/run` took 47.4 minutes of wall time in run A (2842 s), over the 30 minutes that CI aims at (signoff/pending, ci_time). The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, and the solver settings in doc/simulation-options.md.
 
 ## 3. Using the project
 
