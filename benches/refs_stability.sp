@@ -63,5 +63,6 @@ wrdata loop_chop.dat T
 let h = v(crst) / v(xcrst.x.chop_set)
 let T = h / (1 - h)
 wrdata loop_chop_reset.dat T
+rusage time
 .endc
 .end

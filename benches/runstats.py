@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 """Table of the ngspice runs under a signoff output folder.
 
-Each run folder holds run.log, in which the deck printed its transient
-time points (time_points = N) and ngspice's `rusage time` line. A run.log
-without its analysis time, or a folder with no runs, is an error.
+Each run folder holds the deck run.sp and run.log, in which the deck
+printed its transient time points (time_points = N) and ngspice's `rusage
+time` line. A run.log beside no run.sp is signoff's own log and is skipped.
+A run without its analysis time, or a folder with no runs, is an error.
 """
 
 import argparse
@@ -41,7 +42,8 @@ def run_stats(log):
 
 
 def collect(folder):
-    logs = sorted(pathlib.Path(folder).rglob("run.log"))
+    logs = sorted(log for log in pathlib.Path(folder).rglob("run.log")
+                  if (log.parent / "run.sp").is_file())
     if not logs:
         raise StatsError(f"{folder}: no run.log below it")
     rows = []

@@ -13,6 +13,7 @@ import runstats  # noqa: E402
 
 def write_log(folder, text):
     folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("deck\n")
     (folder / "run.log").write_text(text)
 
 
@@ -52,3 +53,14 @@ def test_garbled_time_is_not_read(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(runstats.StatsError):
         runstats.collect(tmp_path)
+
+
+def test_signoff_log_without_deck_is_skipped(tmp_path):
+    run = tmp_path / "spec" / "chain" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("deck\n")
+    (run / "run.log").write_text("time_points = 1000\nTotal analysis time (seconds) = 12.5\n")
+    fault = tmp_path / "faults" / "swap"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff 1.6c: bantam\nFAIL  spec\n")
+    assert runstats.collect(tmp_path) == [(str(pathlib.Path("spec/chain/tt")), 1000, 12.5)]
