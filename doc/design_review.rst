@@ -92,7 +92,8 @@ on the extracted core, except where the line says otherwise.
 |     |                                            |          | fingers in the extracted core; psrr    | minutes                                 |
 |     |                                            |          | read over two tone periods (290 us     |                                         |
 |     |                                            |          | runs); the CHP2 fault on the AC        |                                         |
-|     |                                            |          | stability bench                        |                                         |
+|     |                                            |          | stability bench. CI took 47.4 minutes  |                                         |
+|     |                                            |          | on 2026-12-24, over its 45             |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
 | L2  | noise 146.3 nV/rtHz at ff_hot              | blocks   | Input pair 80/1 at 60 uA, loads 10/4,  | noise row at every corner               |
 |     |                                            | noise    | outer Miller capacitors 2.4 pF         |                                         |
@@ -121,8 +122,11 @@ on the extracted core, except where the line says otherwise.
 |     |                                            |          | sinks                                  |                                         |
 |     |                                            |          | (doc/failures/refs-vref-az-source.md)  |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
-| L7  | offset_drift 5.36 uV/ms in tt sample 6     | erodes   | Drift is the least-squares slope of    | offset_drift over all 24 samples        |
-|     |                                            | offset   | every held read from 90 to 150 us. The |                                         |
-|     |                                            |          | resized core reads 0.046 uV/ms in that |                                         |
-|     |                                            |          | sample, so nothing physical was found  |                                         |
+| L7  | offset_drift 5.36 uV/ms in tt sample 6     | erodes   | Drift is the least-squares slope of    | offset_drift over all 24 samples. Not   |
+|     |                                            | offset   | every held read from 90 to 150 us. The | met: CI of 2026-12-24 reads 3.21 uV/ms  |
+|     |                                            |          | case held in other samples of the      | at ss_cold sample 3 and four more       |
+|     |                                            |          | drawn core: their held offset is flat  | samples over 1 (signoff/pending)        |
+|     |                                            |          | to 0.01 uV until about 120 us and then |                                         |
+|     |                                            |          | moves by 0.1 to 0.15 uV. The moving    |                                         |
+|     |                                            |          | node is not yet found                  |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+

@@ -63,8 +63,6 @@ The row of signoff/core.toml is the phase margin of the PH1 differential loop of
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_pm_ph1 | at least 50 deg | 105.4 | 120.4 | 100.8 |
+| core_pm_ph1 | at least 50 deg | 102.6 | 119.6 | 97.77 |
 
-Note that the row reads the first unity crossing, between 1.1 and 1.4 MHz. At ss_cold the loop gain rises again to -0.6 dB at 35 MHz, and the phase reaches -180 degrees at 47 MHz with 3.7 dB of gain margin. The schematic with its estimated wire loads shows the same shape, with -0.2 dB at 40 MHz and 2.6 dB of gain margin (`signoff sim signoff/core.toml core_stability --corner ss_cold --schematic`).
-
-The floorplan was also drawn from a copy of cells/core.spice with the first stage and the outer Miller capacitors resized (XMT 102 um, XM1A and XM1B 80 um, XML1 6 um, XMLC 8 um, XMTN 16 um, XMNA and XMNB 4 um, XM6 16 um, XM7 24 um, 34 x 34 um Miller capacitors). It gave 219.2 x 159.2 um with no DRC error and an LVS match, with no edit of the script.
+These figures come from the `signoff run signoff/core.toml` of `.ci/run` on 2026-12-24. The phase margin is taken at the worst of every downward unity crossing of the loop gain (benches/measure.py).

@@ -10,7 +10,7 @@ The noise bench now holds the low-pass in LA, with static phases and the same op
 
 ## 3. Figures
 
-The table below gives the noise bench with the low-pass op-amps at 10 uA (schematic, 2026-12-24, `signoff sim signoff/bantam.toml noise --corner tt,ss_cold,ff_hot`), in nV/rtHz.
+The table below gives the noise bench with the low-pass op-amps at 10 uA, before the core was resized (schematic, 2026-12-24, `signoff sim signoff/bantam.toml noise --corner tt,ss_cold,ff_hot`), in nV/rtHz.
 
 | Corner | vn_ktc_nv | vn_fold_nv | vn_lpf_ktc_nv | vn_lpf_amp_nv | vn_lpf_nv | vn_nv |
 |---|---|---|---|---|---|---|
@@ -19,6 +19,16 @@ The table below gives the noise bench with the low-pass op-amps at 10 uA (schema
 | ff_hot | 57.9 | 134.3 | 34.6 | 63.1 | 72.0 | 163.0 |
 
 The low-pass share is above the 30 nV/rtHz that a 10 % margin on the specification's 120 nV/rtHz leaves it at 125 C, and most of it is the wideband noise of the op-amps, which the switches sample with a bandwidth of some tens of MHz.
+
+With the resized core (doc/failures/core-folded-noise.md), drawn and extracted, the `.ci/run` of 2026-12-24 gives the figures below.
+
+| Corner | vn_ktc_nv | vn_fold_nv | vn_lpf_ktc_nv | vn_lpf_amp_nv | vn_lpf_nv | vn_nv |
+|---|---|---|---|---|---|---|
+| tt | 47.0 | 64.7 | 27.9 | 45.4 | 53.3 | 96.1 |
+| ss_cold | 39.2 | 60.0 | 23.1 | 22.1 | 32.0 | 78.5 |
+| ff_hot | 58.4 | 73.0 | 34.5 | 62.9 | 71.7 | 117.8 |
+
+The specification's 120 nV/rtHz is met at every corner, with 1.8 % of margin at ff_hot.
 
 ## 4. Open
 
