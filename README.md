@@ -76,7 +76,7 @@ The runs are listed below. All of them are ngspice 45 on the sky130A models with
 
 | Run | What was run |
 |---|---|
-| A | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/bantam.toml` and `signoff run signoff/core.toml` |
+| A | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/bantam.toml` and `signoff run signoff/core.toml`. Its 60 ngspice runs took 304 CPU-minutes of analysis, 182 of them in the 24 offset runs. The core configuration passed, the planted fault was caught, and the amplifier's verdict failed only on hold_drift_diff, whose 0.10 mV signoff read as a unit error until the hold bench listed it in as_printed |
 | B | `signoff sim signoff/bantam.toml chain stability startup --corner CORNER --schematic` at tt, ss_cold and ff_hot, 2026-12-24 |
 
 Rows marked no or not built are listed in signoff/pending, together with the parts that are not built yet (the model, the sequencer's own bench and flow, and two of the planted faults). The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The whole `.ci/run` took 47.4 minutes of wall time in run A (2842 s), over the 30 minutes that CI aims at (signoff/pending, ci_time). The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, and the solver settings in doc/simulation-options.md.
