@@ -58,7 +58,7 @@ def parameters(fields, line):
 def merge(text):
     """Return the netlist with its parallel fingers merged, and the device
     counts before and after."""
-    output, groups, order = [], {}, []
+    output, groups = [], {}
     before = 0
     subckt = None
     for line in logical_lines(text):
@@ -71,8 +71,8 @@ def merge(text):
         if lower.startswith(".ends"):
             if subckt is None:
                 raise MergeError(".ends without .subckt")
-            output.extend(merged_devices(groups, order))
-            groups, order, subckt = {}, [], None
+            output.extend(merged_devices(groups))
+            groups, subckt = {}, None
         if is_mosfet(fields):
             if subckt is None:
                 raise MergeError(f"device outside a subcircuit: {line}")
@@ -80,9 +80,7 @@ def merge(text):
             values = parameters(fields, line)
             first, second = sorted((drain, source))
             key = (model, gate, bulk, values["w"], values["l"], first, second)
-            if key not in groups:
-                groups[key] = []
-                order.append(key)
+            groups.setdefault(key, [])
             if drain == first:
                 junction = (values["ad"], values["as"], values["pd"], values["ps"])
             else:
@@ -99,9 +97,9 @@ def merge(text):
     return "\n".join(output) + "\n", before, after
 
 
-def merged_devices(groups, order):
+def merged_devices(groups):
     lines = []
-    for index, key in enumerate(order):
+    for index, key in enumerate(groups):
         model, gate, bulk, width, length, first, second = key
         count = len(groups[key])
         ad, as_, pd, ps = (sum(column) / count for column in zip(*groups[key]))
