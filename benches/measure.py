@@ -142,6 +142,23 @@ def fitted_slope(time, value, window, sampling=None):
     return float(np.polyfit(instants - start, values, 1)[0])
 
 
+def period_slope(time, value, window, first, half):
+    """Least-squares slope (per second) of the means of whole chop periods:
+    each pair of consecutive held reads, half apart, is one period. The two
+    halves of a period differ by the alternation that the low-pass leaves,
+    which a fit over single reads would turn into a slope."""
+    start, stop = window
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g}:{stop:g} lies outside the run")
+    instants = sample_instants(window, first, half)
+    pairs = instants.size // 2
+    if pairs < 3:
+        raise MeasureError(f"window {start:g}:{stop:g} holds fewer than three whole periods")
+    values = np.interp(instants[:2 * pairs], time, value).reshape(pairs, 2).mean(axis=1)
+    middles = instants[:2 * pairs].reshape(pairs, 2).mean(axis=1)
+    return float(np.polyfit(middles - start, values, 1)[0])
+
+
 def step_ratio(time, output, source, high, low, sampling=None):
     """Gain from the change of output over the change of input between two
     windows. With sampling = (first, period) the output is read at those
@@ -396,7 +413,11 @@ def run_offset(args):
     first, second = parse_window(args.first), parse_window(args.second)
     level_first, level_second = offset_levels(args.file, args)
     time, (output,) = read_columns(args.file, 1)
-    slope = fitted_slope(time, output, (first[0], second[1]), sampling_of(args)) / args.gain
+    sampling = sampling_of(args)
+    if sampling:
+        slope = period_slope(time, output, (first[0], second[1]), *sampling) / args.gain
+    else:
+        slope = fitted_slope(time, output, (first[0], second[1])) / args.gain
     print(f"vos_uv = {abs(level_first + level_second) / 2 * 1e6:.4g}")
     print(f"vos_signed_uv = {(level_first + level_second) / 2 * 1e6:.4g}")
     print(f"drift_uv_per_ms = {abs(slope) * 1e3:.4g}")

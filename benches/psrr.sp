@@ -4,8 +4,8 @@ bantam-chop psrr: rejection of a 10 kHz tone on the supply
 * ---------------------------------------------------------------------------
 
 * AZ_SEL = 1 keeps the next window (1.28 ms) out of the run. The tone is read
-* over two periods after the low-pass start-up (90 to 290 us), which gives the
-* five-period read of 60 to 560 us within 0.01 dB at tt.
+* over the five periods that the specification names, from 60 us, after the
+* low-pass start-up, to 560 us.
 .param tone_amp = 0.01
 .param az_sel1  = 0
 .param az_sel0  = {vdd}
@@ -22,7 +22,7 @@ Vshn   shn   0     {vcm_in}
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 290u
+tran 20n 560u
 let vout = v(outp) - v(outn)
 wrdata psrr.dat vout
 let time_points = length(vout)

@@ -122,11 +122,15 @@ on the extracted core, except where the line says otherwise.
 |     |                                            |          | sinks                                  |                                         |
 |     |                                            |          | (doc/failures/refs-vref-az-source.md)  |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
-| L7  | offset_drift 5.36 uV/ms in tt sample 6     | erodes   | Drift is the least-squares slope of    | offset_drift over all 24 samples. Not   |
-|     |                                            | offset   | every held read from 90 to 150 us. The | met: CI of 2026-12-24 reads 3.21 uV/ms  |
-|     |                                            |          | case held in other samples of the      | at ss_cold sample 3 and four more       |
-|     |                                            |          | drawn core: their held offset is flat  | samples over 1 (signoff/pending)        |
-|     |                                            |          | to 0.01 uV until about 120 us and then |                                         |
-|     |                                            |          | moves by 0.1 to 0.15 uV. The moving    |                                         |
-|     |                                            |          | node is not yet found                  |                                         |
+| L7  | offset_drift 5.36 uV/ms in tt sample 6     | erodes   | The misses were the solver's: rerun at | offset_drift over all 24 samples; not   |
+|     |                                            | offset   | reltol = 1e-5, the held output stays   | met in ff_hot sample 7                  |
+|     |                                            |          | flat where 1e-4 moves after about 120  | (signoff/pending)                       |
+|     |                                            |          | us, and tt sample 6 drifts by 0.10     |                                         |
+|     |                                            |          | uV/ms                                  |                                         |
+|     |                                            |          | (doc/failures/offset-drift-solver.md). |                                         |
+|     |                                            |          | The bench reads 90 to 120 us at reltol |                                         |
+|     |                                            |          | = 2e-4 and fits the drift to whole     |                                         |
+|     |                                            |          | chop periods. ff_hot sample 7 settles  |                                         |
+|     |                                            |          | slowly: 1.11 uV/ms at 1e-5, slow node  |                                         |
+|     |                                            |          | not yet found                          |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+

@@ -614,3 +614,23 @@ def test_settling_time_needs_a_phase():
     time, value = chopped_reads(0.0013, late_phase=0)
     with pytest.raises(measure.MeasureError):
         measure.settling_time(time, value, 20e-6, 0.001, phases=0)
+
+
+def test_offset_drift_over_whole_periods_ignores_the_alternation(tmp_path):
+    # 0.1 uV input-referred alternation between the halves, 0.5 uV/ms drift
+    time = np.arange(0, 130e-6, 0.05e-6)
+    half = np.floor((time - 0.3e-6) / 2.5e-6).astype(int)
+    output = 20 * (0.5e-6 * (time / 1e-3) + np.where(half % 2 == 0, 0.05e-6, -0.05e-6))
+    write_real(tmp_path / "offset.dat", time, output)
+    result = run(tmp_path, "offset", "--first", "90e-6:105e-6", "--second", "105e-6:120e-6",
+                 "--sample", "12.421875e-6")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["drift_uv_per_ms"] == pytest.approx(0.5, rel=1e-2)
+
+
+def test_offset_drift_needs_three_whole_periods(tmp_path):
+    time = np.arange(0, 130e-6, 0.05e-6)
+    write_real(tmp_path / "offset.dat", time, 0 * time)
+    result = run(tmp_path, "offset", "--first", "100e-6:103e-6", "--second", "103e-6:106e-6",
+                 "--sample", "12.421875e-6")
+    assert result.returncode != 0

@@ -6,8 +6,8 @@ The transient benches of the whole amplifier set their own solver options on top
 
 | Bench | Options in the deck | Reason |
 |---|---|---|
-| offset | `.options klu` | the drift row needs 0.04 uV of resolution at the input, which reltol = 1e-3 does not give |
 | chain, window, az_hold, psrr, recovery, recovery_fall, overload | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
+| offset | `.options klu reltol=2e-4`, run to 120 us | offset within 0.6 uV of runs at reltol = 1e-5, and the drift over or under the limit as at 1e-5 in the samples compared; section 5 |
 
 ## 2. Comparison at the typical corner
 
@@ -38,7 +38,7 @@ The recovery figures were compared on the deck that held all three disturbances 
 | recovery_overload_us | 3.359 | 3.359 | none |
 | time points and analysis time | 57,658 in 3232 s | 35,538 in 1583 s | 0.49x |
 
-With reltol = 1e-3 the held offset wanders by up to 0.3 uV at the input from one read to the next after about 120 us (offset sample 6), which is why the offset bench keeps reltol = 1e-4.
+With reltol = 1e-3 the held offset wanders by up to 0.3 uV at the input from one read to the next after about 120 us (offset sample 6). The offset bench kept reltol = 1e-4 for that reason until section 5 showed that 1e-4 does the same after about 120 us.
 
 ## 3. Merged extraction of the core
 
@@ -62,11 +62,37 @@ A 30 us cut of the offset deck at tt took 90.6 s of analysis on Magic's netlist 
 
 ## 4. Supply rejection read
 
-The psrr bench reads the tone over two of its periods from 90 us, after the low-pass start-up, and stops at 290 us. The 560 us run of 2026-12-24 at tt (merged extraction, deck options above) gave the figures below from one waveform.
+The specification reads the tone over five of its periods, so the psrr bench reads it from 60 us, after the low-pass start-up, to 560 us. For a while it read two periods from 90 us and stopped at 290 us, which the table below (the 560 us run of 2026-12-24 at tt, merged extraction, deck options above, one waveform) showed to give the same figure; the five-period read is back because it is the specification's. A rerun of the CI run deck of psrr at tt to 560 us (merged extraction after the mirror fingers were redrawn, with signoff's start-up file) read 110.9 dB over five periods from 60 us and 110.8 dB over two from 90 us, in 1136 s of analysis with seven other runs on the machine.
 
 | Read | tone_out_uv | psrr_db |
 |---|---|---|
-| five periods from 60 us (the former read) | 1.823 | 100.8 |
-| two periods from 90 us (the read now) | 1.825 | 100.8 |
+| five periods from 60 us (the read now) | 1.823 | 100.8 |
+| two periods from 90 us | 1.825 | 100.8 |
 | two periods from 260 us | 1.814 | 100.8 |
 | three periods from 90 us | 1.820 | 100.8 |
+
+## 5. Offset bench
+
+The offset bench reads the offset at 90 to 105 us and 105 to 120 us and fits the drift to the whole chop periods of 90 to 120 us (doc/failures/offset-drift-solver.md). Its tolerance was chosen from the runs below, all on the merged extraction with signoff's start-up file, each cell giving vos_signed_uv and drift_uv_per_ms as the bench reads them now. The 1e-4 column is CI run A of 2026-12-24 (150 us runs, read again with the new windows). The other runs are copies of those run decks with the deck's reltol changed: 1e-3 to 150 us for tt 1, tt 6 and ss_cold 3 and to 120 us in `signoff sim signoff/bantam.toml offset` for the rest, 3e-4, 2e-4 and 1e-5 to 120 us (1e-5 to 150 us for tt 1, tt 6 and ss_cold 3).
+
+| Sample | 1e-3 | 3e-4 | 2e-4 | 1e-4 | 1e-5 |
+|---|---|---|---|---|---|
+| tt 1 | 4.470, 0.018 |  |  | 4.408, 0.012 | 4.472, 0.014 |
+| tt 2 | -12.622, 0.407 | -12.493, 0.183 | -12.782, 0.014 | -12.706, 0.034 |  |
+| tt 4 | 1.006, 0.697 | 0.750, 0.045 | 0.735, 0.039 | 0.745, 0.029 |  |
+| tt 6 | -25.924, 0.031 |  |  | -25.757, 0.040 | -25.747, 0.099 |
+| tt 7 | -9.889, 1.264 | -9.892, 0.190 | -10.031, 0.083 | -9.954, 0.019 |  |
+| ss_cold 2 | 28.649, 0.137 | 27.890, 0.883 | 28.484, 0.118 | 28.250, 0.346 |  |
+| ss_cold 3 | -11.046, 0.123 | -9.339, 0.064 | -8.620, 0.054 | -8.344, 0.033 | -8.083, 0.014 |
+| ss_cold 4 |  |  | 37.920, 0.025 | 38.061, 0.205 |  |
+| ss_cold 5 |  |  | -35.350, 0.282 | -35.321, 0.163 |  |
+| ff_hot 6 |  | -35.302, 0.048 |  | -35.317, 0.038 |  |
+| ff_hot 7 |  | -16.087, 0.296 | -16.062, 1.414 | -16.052, 0.760 | -16.062, 1.108 |
+
+- reltol = 1e-3 is off by 2.96 uV in the offset of ss_cold sample 3, and the low-pass start-up leaves a numerical ripple of about 0.1 uV in the period means until about 95 us (tt 7 reads 1.26 uV/ms, and 0.02 at 1e-4).
+- At 1e-5, ff_hot sample 7 drifts by 1.11 uV/ms: its period means settle slowly through the whole window (-16.075 uV around 89 us to -16.049 uV around 119 us). 2e-4 reads it over the limit too (1.41), while 3e-4 and 1e-4 read it under (0.30 and 0.76).
+- 2e-4 reads the offset of ss_cold sample 3 and ff_hot sample 7 within 0.54 uV of 1e-5, and every other sample above within 0.24 uV of 1e-4.
+
+The bench takes reltol = 2e-4. Its 120 us runs hold about 54,800 time points against about 64,000 for the same 120 us at 1e-4 and 80,000 for the former 150 us runs, so each run costs about 0.69x of a former one. All these runs shared the machine with up to eight others, so their analysis times (355 to 386 s at 2e-4) compare only roughly.
+
+Device bypass (`.options bypass=1`) was also tried, and not taken: on a 20 us cut of the offset deck at tt sample 1, run without signoff's start-up file, it cut the analysis time to 0.59x but let the held output move by 0.05 uV inside the autozero window, where it is flat without it, and on the psrr deck at tt (560 us, reltol = 1e-3) it read 74.6 dB against 110.9 dB without it.
