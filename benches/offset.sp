@@ -8,15 +8,14 @@ bantam-chop offset: input offset after autozero and chopping
 .param az_sel0  = 0
 .param vcm_in   = 0.1
 
-* reltol = 2e-4 read the offset of ss_cold sample 3 and ff_hot sample 7
-* within 0.6 uV of runs at 1e-5, and the drift of ff_hot sample 7 over the
-* limit as 1e-5 does (1.41 and 1.11 uV/ms), where 1e-4 and 3e-4 read it
-* under; at 1e-3 the low-pass start-up leaves a numerical ripple of 0.1 uV
-* until about 95 us (doc/simulation-options.md).
-* At 1e-3 and 1e-4 the held output moves by 0.03 to 0.15 uV after about
-* 120 us, which runs at 1e-5 do not show, so the run ends at 120 us
+* The configuration's reltol = 1e-4, with trtol kept at ngspice's 7 (set
+* xtrtol below; ngspice lowers it to 1 when XSPICE devices are present), read
+* the offset within 0.1 uV, and the drift within 0.4 uV/ms, of runs at
+* reltol = 1e-5 in the four samples compared (doc/simulation-options.md). At
+* trtol = 1 the held output moves by 0.03 to 0.15 uV after about 120 us,
+* which runs at 1e-5 do not show, so the run ends at 120 us
 * (doc/failures/offset-drift-solver.md).
-.options klu reltol=2e-4
+.options klu
 
 .include $ROOT/cells/bantam.spice
 .include $ROOT/benches/fixture.inc
@@ -29,6 +28,7 @@ Vshn   shn   0     {vcm_in}
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(outp) v(outn)
 tran 20n 120u
 let vout = v(outp) - v(outn)

@@ -128,8 +128,8 @@ on the extracted core, except where the line says otherwise.
 |     |                                            |          | us, and tt sample 6 drifts by 0.10     |                                         |
 |     |                                            |          | uV/ms                                  |                                         |
 |     |                                            |          | (doc/failures/offset-drift-solver.md). |                                         |
-|     |                                            |          | The bench reads 90 to 120 us at reltol |                                         |
-|     |                                            |          | = 2e-4 and fits the drift to whole     |                                         |
+|     |                                            |          | The bench reads 90 to 120 us with      |                                         |
+|     |                                            |          | trtol 7 and fits the drift to whole    |                                         |
 |     |                                            |          | chop periods. ff_hot sample 7 settles  |                                         |
 |     |                                            |          | slowly: 1.11 uV/ms at 1e-5, slow node  |                                         |
 |     |                                            |          | not yet found                          |                                         |

@@ -7,7 +7,7 @@ The transient benches of the whole amplifier set their own solver options on top
 | Bench | Options in the deck | Reason |
 |---|---|---|
 | chain, window, az_hold, psrr, recovery, recovery_fall, overload | `.options klu reltol=1e-3` | gain, settling and tone figures agree with reltol = 1e-4 well inside their limits |
-| offset | `.options klu reltol=2e-4`, run to 120 us | offset within 0.6 uV of runs at reltol = 1e-5, and the drift over or under the limit as at 1e-5 in the samples compared; section 5 |
+| offset | `.options klu` and `set xtrtol=7` (trtol 7), run to 120 us | offset within 0.1 uV of runs at reltol = 1e-5, and the drift over or under the limit as at 1e-5, in the four samples compared; section 5 |
 
 ## 2. Comparison at the typical corner
 
@@ -73,26 +73,34 @@ The specification reads the tone over five of its periods, so the psrr bench rea
 
 ## 5. Offset bench
 
-The offset bench reads the offset at 90 to 105 us and 105 to 120 us and fits the drift to the whole chop periods of 90 to 120 us (doc/failures/offset-drift-solver.md). Its tolerance was chosen from the runs below, all on the merged extraction with signoff's start-up file, each cell giving vos_signed_uv and drift_uv_per_ms as the bench reads them now. The 1e-4 column is CI run A of 2026-12-24 (150 us runs, read again with the new windows). The other runs are copies of those run decks with the deck's reltol changed: 1e-3 to 150 us for tt 1, tt 6 and ss_cold 3 and to 120 us in `signoff sim signoff/bantam.toml offset` for the rest, 3e-4, 2e-4 and 1e-5 to 120 us (1e-5 to 150 us for tt 1, tt 6 and ss_cold 3).
+The offset bench reads the offset at 90 to 105 us and 105 to 120 us and fits the drift to the whole chop periods of 90 to 120 us (doc/failures/offset-drift-solver.md). Its solver settings were chosen from the runs below, all on the merged extraction with signoff's start-up file, each cell giving vos_signed_uv and drift_uv_per_ms as the bench reads them now. The 1e-4 column is CI run A of 2026-12-24 (150 us runs, read again with the new windows). The other runs are copies of those run decks with the deck's reltol changed, or `signoff sim signoff/bantam.toml offset` with the deck of each column: 1e-3 to 150 us for tt 1, tt 6 and ss_cold 3 and to 120 us for the rest; 3e-4, 2e-4 and "1e-4, trtol 7" to 120 us; 1e-5 to 150 us for tt 1, tt 6 and ss_cold 3 and to 120 us for ff_hot 7.
 
-| Sample | 1e-3 | 3e-4 | 2e-4 | 1e-4 | 1e-5 |
-|---|---|---|---|---|---|
-| tt 1 | 4.470, 0.018 |  |  | 4.408, 0.012 | 4.472, 0.014 |
-| tt 2 | -12.622, 0.407 | -12.493, 0.183 | -12.782, 0.014 | -12.706, 0.034 |  |
-| tt 4 | 1.006, 0.697 | 0.750, 0.045 | 0.735, 0.039 | 0.745, 0.029 |  |
-| tt 6 | -25.924, 0.031 |  |  | -25.757, 0.040 | -25.747, 0.099 |
-| tt 7 | -9.889, 1.264 | -9.892, 0.190 | -10.031, 0.083 | -9.954, 0.019 |  |
-| ss_cold 2 | 28.649, 0.137 | 27.890, 0.883 | 28.484, 0.118 | 28.250, 0.346 |  |
-| ss_cold 3 | -11.046, 0.123 | -9.339, 0.064 | -8.620, 0.054 | -8.344, 0.033 | -8.083, 0.014 |
-| ss_cold 4 |  |  | 37.920, 0.025 | 38.061, 0.205 |  |
-| ss_cold 5 |  |  | -35.350, 0.282 | -35.321, 0.163 |  |
-| ff_hot 6 |  | -35.302, 0.048 |  | -35.317, 0.038 |  |
-| ff_hot 7 |  | -16.087, 0.296 | -16.062, 1.414 | -16.052, 0.760 | -16.062, 1.108 |
+ngspice lowers trtol from its default of 7 to 1 for the whole circuit when XSPICE devices are present (its log says "Reducing trtol to 1 for xspice 'A' devices"), which makes the truncation-error control seven times tighter than the default; the d_cosim sequencer is such a device. `set xtrtol=7` in the deck keeps the default ("Override trtol to 7").
+
+| Sample | 1e-3 | 3e-4 | 2e-4 | 1e-4 | 1e-4, trtol 7 | 1e-5 |
+|---|---|---|---|---|---|---|
+| tt 1 | 4.470, 0.018 |  |  | 4.408, 0.012 | 4.482, 0.002 | 4.472, 0.014 |
+| tt 2 | -12.622, 0.407 | -12.493, 0.183 | -12.782, 0.014 | -12.706, 0.034 | -12.934, 0.424 |  |
+| tt 3 | -8.846, 0.159 |  |  | -8.855, 0.007 | -8.848, 0.243 |  |
+| tt 4 | 1.006, 0.697 | 0.750, 0.045 | 0.735, 0.039 | 0.745, 0.029 | 0.721, 0.082 |  |
+| tt 5 | -11.437, 0.433 |  |  | -11.615, 0.018 | -11.643, 0.014 |  |
+| tt 6 | -25.924, 0.031 |  |  | -25.757, 0.040 | -25.655, 0.502 | -25.747, 0.099 |
+| tt 7 | -9.889, 1.264 | -9.892, 0.190 | -10.031, 0.083 | -9.954, 0.019 | -9.864, 0.133 |  |
+| tt 8 | -21.922, 0.113 |  |  | -22.081, 0.058 | -22.051, 0.025 |  |
+| ss_cold 2 | 28.649, 0.137 | 27.890, 0.883 | 28.484, 0.118 | 28.250, 0.346 | 28.222, 0.151 |  |
+| ss_cold 3 | -11.046, 0.123 | -9.339, 0.064 | -8.620, 0.054 | -8.344, 0.033 | -8.099, 0.043 | -8.083, 0.014 |
+| ss_cold 4 |  |  | 37.920, 0.025 | 38.061, 0.205 |  |  |
+| ss_cold 5 |  |  | -35.350, 0.282 | -35.321, 0.163 |  |  |
+| ff_hot 6 |  | -35.302, 0.048 |  | -35.317, 0.038 |  |  |
+| ff_hot 7 |  | -16.087, 0.296 | -16.062, 1.414 | -16.052, 0.760 | -16.069, 1.022 | -16.062, 1.108 |
 
 - reltol = 1e-3 is off by 2.96 uV in the offset of ss_cold sample 3, and the low-pass start-up leaves a numerical ripple of about 0.1 uV in the period means until about 95 us (tt 7 reads 1.26 uV/ms, and 0.02 at 1e-4).
-- At 1e-5, ff_hot sample 7 drifts by 1.11 uV/ms: its period means settle slowly through the whole window (-16.075 uV around 89 us to -16.049 uV around 119 us). 2e-4 reads it over the limit too (1.41), while 3e-4 and 1e-4 read it under (0.30 and 0.76).
-- 2e-4 reads the offset of ss_cold sample 3 and ff_hot sample 7 within 0.54 uV of 1e-5, and every other sample above within 0.24 uV of 1e-4.
+- At 1e-5, ff_hot sample 7 drifts by 1.11 uV/ms: its period means settle slowly through the whole window (-16.075 uV around 89 us to -16.049 uV around 119 us). 2e-4 and "1e-4, trtol 7" read it over the limit too (1.41 and 1.02), while 3e-4 and 1e-4 read it under (0.30 and 0.76).
+- "1e-4, trtol 7" reads the offset of the four samples run at 1e-5 within 0.09 uV (tt 6) and every other sample within 0.23 uV of 1e-4 (tt 2). Its drift scatters by up to 0.5 uV/ms (tt 6 reads 0.50 against 0.10 at 1e-5).
+- Time points in 120 us: about 42,700 at "1e-4, trtol 7", 54,800 at 2e-4, 50,000 at 3e-4, 64,000 at 1e-4 (trtol 1); the former 150 us runs at 1e-4 held about 80,000.
 
-The bench takes reltol = 2e-4. Its 120 us runs hold about 54,800 time points against about 64,000 for the same 120 us at 1e-4 and 80,000 for the former 150 us runs, so each run costs about 0.69x of a former one. All these runs shared the machine with up to eight others, so their analysis times (355 to 386 s at 2e-4) compare only roughly.
+The bench takes the configuration's reltol = 1e-4 with trtol 7, which costs about 0.53x of a former 150 us run by time points. All these runs shared the machine with up to eleven others, so their analysis times compare only roughly (288 to 314 s for the eight tt runs at "1e-4, trtol 7" with six runs on the machine).
+
+The same trtol 7 was tried on two benches at reltol = 1e-3 and not taken: the chain at tt read gain 19.9837 against 19.9859, gain_drift_pct 0.0024 against 0.0011 and idd 398.9 against 400.6 uA with 0.72x the time points, and psrr at tt read 91.18 dB against 110.9 dB.
 
 Device bypass (`.options bypass=1`) was also tried, and not taken: on a 20 us cut of the offset deck at tt sample 1, run without signoff's start-up file, it cut the analysis time to 0.59x but let the held output move by 0.05 uV inside the autozero window, where it is flat without it, and on the psrr deck at tt (560 us, reltol = 1e-3) it read 74.6 dB against 110.9 dB without it.
