@@ -89,11 +89,12 @@ on the extracted core, except where the line says otherwise.
 | L1  | CI took 86 of its 120 minutes before the   | erodes   | KLU in the transient decks, reltol =   | CI log: time points and CPU time of     |
 |     | core was drawn, with the model and the     | CI time  | 1e-3 where the tt figures agree        | every run and their total; ci_time in   |
 |     | flow still to come                         |          | (doc/simulation-options.md); merged    | signoff/pending while CI is over 30     |
-|     |                                            |          | fingers in the extracted core; psrr    | minutes                                 |
-|     |                                            |          | read over two tone periods (290 us     |                                         |
-|     |                                            |          | runs); the CHP2 fault on the AC        |                                         |
-|     |                                            |          | stability bench. CI took 47.4 minutes  |                                         |
-|     |                                            |          | on 2026-12-24, over its 45             |                                         |
+|     |                                            |          | fingers in the extracted core; the     | minutes                                 |
+|     |                                            |          | offset bench to 120 us with trtol 7;   |                                         |
+|     |                                            |          | the CHP2 fault on the AC stability     |                                         |
+|     |                                            |          | bench. CI took 37.7 minutes on         |                                         |
+|     |                                            |          | 2026-12-24 (README, run C), 274        |                                         |
+|     |                                            |          | CPU-minutes of analysis                |                                         |
 +-----+--------------------------------------------+----------+----------------------------------------+-----------------------------------------+
 | L2  | noise 146.3 nV/rtHz at ff_hot              | blocks   | Input pair 80/1 at 60 uA, loads 10/4,  | noise row at every corner               |
 |     |                                            | noise    | outer Miller capacitors 2.4 pF         |                                         |
