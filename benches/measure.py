@@ -114,28 +114,29 @@ def sample_instants(window, first, period):
     return instants[(instants >= start) & (instants <= stop)]
 
 
+def require_in_run(time, window):
+    """Refuse a window that the run does not cover."""
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise MeasureError(f"window {window[0]:g}:{window[1]:g} lies outside the run")
+
+
 def sampled_mean(time, value, window, first, period):
     """Mean of a held output read at fixed instants, as a converter after
     the low-pass would read it."""
-    if time[0] > window[0] or time[-1] < window[1]:
-        raise MeasureError(f"window {window[0]:g}:{window[1]:g} lies outside the run")
+    require_in_run(time, window)
     instants = sample_instants(window, first, period)
     if instants.size < 2:
         raise MeasureError(f"window {window[0]:g}:{window[1]:g} holds fewer than two samples")
     return float(np.mean(np.interp(instants, time, value)))
 
 
-def fitted_slope(time, value, window, sampling=None):
+def fitted_slope(time, value, window):
     """Least-squares slope (per second) of a waveform over a window, read at
-    the sampling instants (first, period) or at the time points. A fit over
-    every half-period resolves a drift far below the scatter of one read."""
+    its time points. A held output read at sampling instants takes
+    period_slope instead."""
     start, stop = window
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"window {start:g}:{stop:g} lies outside the run")
-    if sampling:
-        instants = sample_instants(window, *sampling)
-    else:
-        instants = time[(time >= start) & (time <= stop)]
+    require_in_run(time, window)
+    instants = time[(time >= start) & (time <= stop)]
     if instants.size < 3:
         raise MeasureError(f"window {start:g}:{stop:g} holds fewer than three reads")
     values = np.interp(instants, time, value)
@@ -148,8 +149,7 @@ def period_slope(time, value, window, first, half):
     halves of a period differ by the alternation that the low-pass leaves,
     which a fit over single reads would turn into a slope."""
     start, stop = window
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"window {start:g}:{stop:g} lies outside the run")
+    require_in_run(time, window)
     instants = sample_instants(window, first, half)
     pairs = instants.size // 2
     if pairs < 3:
