@@ -17,7 +17,7 @@ GDS     := build/layout/core.gds
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_args     = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all rtl layout extract layout-png sim checks unit seq-bench signoff test clean tables size crossings mismatch
+.PHONY: all rtl layout extract layout-png sim checks unit seq-bench flow signoff test clean tables size crossings mismatch model datasheet plots
 
 all: rtl
 
@@ -124,19 +124,47 @@ mismatch: rtl extract
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# Model records and the datasheet (outside CI)
+# ---------------------------------------------------------------------------
+
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_OUT     := build/signoff/model_records
+model_run      = signoff sim model/records.toml model_records --corner $(MODEL_CORNERS) -j $(SIM_JOBS)
+
+model: rtl extract
+	status=0; \
+	$(model_run) --out $(MODEL_OUT) || status=1; \
+	$(PYTHON) model/report.py $(MODEL_OUT)/spec/model_records --corners $(MODEL_CORNERS) \
+	    --run "$(model_run)" --sweep build/model/psrr_sweep.csv > doc/model.md || status=1; \
+	exit $$status
+
+# RUN names the signoff run that the figures come from, e.g. "D: .ci/run at commit 1234567"
+RUN          ?=
+MISMATCH_RUN ?=
+MODEL_RUN    ?=
+
+datasheet:
+	$(PYTHON) datasheet/build.py --build build --run "$(RUN)" --out doc/datasheet.md
+
+plots:
+	$(PYTHON) datasheet/plots.py --build build --run "$(RUN)" --mismatch-run "$(MISMATCH_RUN)" \
+	    --model-run "$(MODEL_RUN)" --out doc
+
+# ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-seq-bench: build/rtl/bantam_seq_tb.vvp
-	vvp -n $< | tee build/rtl/seq-bench.log
-	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/seq-bench.log
+# signoff runs both as the benches seq_bench and seq_reset
+seq-bench:
+	$(PYTHON) benches/seq.py --out build/rtl/seq_bench bench
+	$(PYTHON) benches/seq.py --out build/rtl/seq_reset reset
 
-build/rtl/bantam_seq_tb.vvp: rtl/bantam_seq.sv tests/bantam_seq_tb.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+# the sequencer through the stock OpenROAD flow, as the bench seq_flow runs it
+flow:
+	$(PYTHON) flow/seq_flow.py --out build/flow
 
 # Both configurations run even when the first fails.
 signoff: rtl extract
@@ -145,7 +173,7 @@ signoff: rtl extract
 	signoff run signoff/core.toml || status=1; \
 	exit $$status
 
-test: unit seq-bench signoff
+test: unit signoff
 
 clean:
 	rm -rf build

@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 """Table of the ngspice runs under a signoff output folder.
 
-Each run folder holds the deck run.sp and run.log, in which the deck
-printed its transient time points (time_points = N) and ngspice's `rusage
-time` line. A run.log beside no run.sp is signoff's own log and is skipped.
+Each run folder holds the deck run.sp and run.log, or for a command bench
+one deck X.sp and log X.log for each block run, in which the deck printed
+its transient time points (time_points = N) and ngspice's `rusage time`
+line. A log beside no deck of its name is signoff's own and is skipped.
 A run without its analysis time, or a folder with no runs, is an error.
 """
 
@@ -42,14 +43,17 @@ def run_stats(log):
 
 
 def collect(folder):
-    logs = sorted(log for log in pathlib.Path(folder).rglob("run.log")
-                  if (log.parent / "run.sp").is_file())
-    if not logs:
-        raise StatsError(f"{folder}: no run.log below it")
+    """Every deck X.sp below the folder with its log X.log. A deck bench's
+    run is run.sp, and a command bench leaves one deck for each block run."""
+    decks = sorted(deck for deck in pathlib.Path(folder).rglob("*.sp")
+                   if deck.with_suffix(".log").is_file())
+    if not decks:
+        raise StatsError(f"{folder}: no deck with its log below it")
     rows = []
-    for log in logs:
-        seconds, points = run_stats(log)
-        rows.append((str(log.parent.relative_to(folder)), points, seconds))
+    for deck in decks:
+        seconds, points = run_stats(deck.with_suffix(".log"))
+        name = deck.parent if deck.stem == "run" else deck.parent / deck.stem
+        rows.append((str(name.relative_to(folder)), points, seconds))
     return rows
 
 

@@ -57,8 +57,12 @@ XMT4  SRA  IBM  VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XRD2  SSA  SRA  VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, the autozero loop has more margin
 XMS2  CDA  SENA SSA  SSA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well, 0.36 V of tail room cold
 XMR2  DRA  VREF_AZ SRA SRA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2  DRA  DRA  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances XMD3
-XMD3  CDA  CDA  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the core's common-mode load
+* XMD3 is a little narrower than half of the core's common-mode load. In
+* the window the core needs CMG near 0.74 V at ff and 125 C, which a
+* 2/2 diode reaches only with both tails steered into it, and the autozero
+* outputs then settled 160 mV below VREF_AZ, near VSS with mismatch.
+XMD2  DRA  DRA  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ balances XMD3
+XMD3  CDA  CDA  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ autozero outputs within 50 mV of VREF_AZ at every corner
 
 * hold outside the autozero window
 XMH5  CDA  AZ   CMC_AZ VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

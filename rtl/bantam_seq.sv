@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module bantam_seq #(
-    parameter int READY_HALVES = 32
+    parameter int READY_HALVES = 30
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,8 +39,9 @@ module bantam_seq #(
     logic [12:0] half_q, half_d;           // half-period within an autozero period
     logic        state_q, state_d;         // chop state, 0 = PH1, 1 = PH2
     logic [1:0]  sel_q, sel_d;             // autozero period in force
-    logic [5:0]  settle_q, settle_d;       // half-periods since the first window
+    logic [5:0]  settle_q, settle_d;       // ordinary half-periods since the first window
     logic        ready_d;
+    logic        hold_q;                   // in an autozero window or in reset
 
     // half-periods between window starts: 128, 512, 2048, 8192
     function automatic logic [12:0] last_half(input logic [1:0] sel);
@@ -67,7 +68,9 @@ module bantam_seq #(
             end else begin
                 half_d = half_q + 13'd1;
             end
-            if (half_q >= 13'd3 && settle_q != 6'(READY_HALVES))
+            // HOLD is high through the window and in reset, so only
+            // ordinary half-periods after the window count.
+            if (!hold_q && settle_q != 6'(READY_HALVES))
                 settle_d = settle_q + 6'd1;
         end
     end
@@ -110,7 +113,6 @@ module bantam_seq #(
     // ------------------------------------------------------------------
 
     logic [PHASES-1:0] phase_q, phase_late_q;
-    logic              hold_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -64,3 +64,15 @@ def test_signoff_log_without_deck_is_skipped(tmp_path):
     fault.mkdir(parents=True)
     (fault / "run.log").write_text("signoff 1.6c: bantam\nFAIL  spec\n")
     assert runstats.collect(tmp_path) == [(str(pathlib.Path("spec/chain/tt")), 1000, 12.5)]
+
+
+def test_command_bench_decks_are_listed(tmp_path):
+    run = tmp_path / "spec" / "model_gain" / "tt"
+    run.mkdir(parents=True)
+    (run / "chain.sp").write_text("deck\n")
+    (run / "chain.log").write_text("time_points = 2000\nTotal analysis time (seconds) = 40.0\n")
+    (run / "loop.sp").write_text("deck\n")
+    (run / "loop.log").write_text("Total analysis time (seconds) = 3.0\nTotal analysis time (seconds) = 2.0\n")
+    (run / "command.log").write_text("err_db = 0.001\n")
+    assert runstats.collect(tmp_path) == [(str(pathlib.Path("spec/model_gain/tt/chain")), 2000, 40.0),
+                                          (str(pathlib.Path("spec/model_gain/tt/loop")), None, 5.0)]
