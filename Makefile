@@ -166,11 +166,15 @@ seq-bench:
 flow:
 	$(PYTHON) flow/seq_flow.py --out build/flow
 
-# Both configurations run even when the first fails.
+# Both configurations run even when the first fails. The core's runs side
+# by side with the amplifier's, whose last runs leave cores idle, and its log
+# is printed after.
 signoff: rtl extract
 	status=0; \
+	signoff run signoff/core.toml > build/core-signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/core.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/core-signoff.log; \
 	exit $$status
 
 test: unit signoff

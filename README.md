@@ -98,7 +98,7 @@ The tests, which are what `.ci/run` calls, run with:
 make test
 ```
 
-`make test` runs the unit tests of the bench measurements (pytest), the Icarus bench of the sequencer, and `signoff run signoff/bantam.toml` whole. `.ci/run` installs what is missing first and prints signoff/pending at the end.
+`make test` runs the unit tests of the Python scripts (pytest), then `signoff run signoff/bantam.toml` and `signoff run signoff/core.toml` whole. The amplifier's configuration also runs the model's benches, the sequencer's bench and reset test in Icarus, and the sequencer's flow through OpenROAD-flow-scripts (`$FLOW_HOME`) with the sky130_fd_sc_hd library. `.ci/run` installs what is missing first and prints the time points and CPU time of every ngspice run and signoff/pending at the end.
 
 The targets below run outside CI. Their results are recorded in doc/.
 
@@ -109,6 +109,11 @@ The targets below run outside CI. Their results are recorded in doc/.
 | `make checks` | runs the block check decks of tests/cases/ at tt |
 | `make crossings` | runs each block's shortest bench and the supply ripple bench from crossings/crossings.toml, and writes doc/crossings.md |
 | `make mismatch` | runs the offset bench over 32 samples at one corner and psrr with mismatch at ss_cold and ff_hot, and writes doc/mismatch.md |
+| `make model` | runs the model's long records at tt, ss_cold and ff_hot (model/records.toml): noise from 1 Hz to 10 kHz, dynamic range, linearity from -60 to +60 mV and supply rejection from 100 Hz to 100 kHz, and writes doc/model.md |
+| `make datasheet RUN="..."` | builds doc/datasheet.md from the last signoff run in build/signoff (report.json and spec/values.csv), and fails when a figure is missing |
+| `make plots RUN="..."` | draws the datasheet's plots into doc/ from the last run's waveforms and the model's rejection sweep; it needs matplotlib |
+| `make flow` | runs the sequencer's flow alone into build/flow |
+| `make seq-bench` | runs the sequencer's bench and reset test alone into build/rtl |
 
 ## 4. Pins
 
@@ -136,11 +141,14 @@ The files are laid out as below.
 |---|---|
 | cells/ | one block per file, and the top level bantam.spice |
 | rtl/ | sequencer and its d_cosim wrapper |
-| benches/ | ngspice benches, their shared fixture and measure.py, which turns their waveforms into figures |
+| model/ | real-number SystemVerilog model, its bench script (model/bench.py), the low-pass block deck and the configuration of the long records |
+| flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC and timing scripts, and the flow bench (flow/seq_flow.py) |
+| datasheet/ | the datasheet's template, its generator and the plot script |
+| benches/ | ngspice benches, their shared fixture, measure.py, which turns their waveforms into figures, runstats.py, which lists the runs' time points and CPU time, and seq.py, which runs the sequencer's Icarus benches |
 | layout/ | the core's layout script (make layout), the finger merge of its extraction (make extract) and the picture script (make layout-png) |
 | signoff/ | configurations of the amplifier and of the drawn core, the copy of the locked limits, and the pending list |
 | sizing/ | device tables and key sizes (make tables, make size) |
 | crossings/ | configuration and report of the crossings run |
 | mismatch/ | configuration and report of the long mismatch runs |
-| tests/ | unit tests of the Python scripts, the sequencer bench, block check decks (cases/) and planted faults (faults/) |
+| tests/ | unit tests of the Python scripts, the sequencer's bench and reset test, block check decks and test inputs (cases/) and planted faults (faults/) |
 | doc/ | design review, the notes on design failures, the core layout (layout.md), the solver settings and their comparison (simulation-options.md), and the crossings and mismatch records |

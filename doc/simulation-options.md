@@ -95,7 +95,7 @@ ngspice lowers trtol from its default of 7 to 1 for the whole circuit when XSPIC
 | ff_hot 7 |  | -16.087, 0.296 | -16.062, 1.414 | -16.052, 0.760 | -16.069, 1.022 | -16.062, 1.108 |
 
 - reltol = 1e-3 is off by 2.96 uV in the offset of ss_cold sample 3, and the low-pass start-up leaves a numerical ripple of about 0.1 uV in the period means until about 95 us (tt 7 reads 1.26 uV/ms, and 0.02 at 1e-4).
-- At 1e-5, ff_hot sample 7 drifts by 1.11 uV/ms: its period means settle slowly through the whole window (-16.075 uV around 89 us to -16.049 uV around 119 us). 2e-4 and "1e-4, trtol 7" read it over the limit too (1.41 and 1.02), while 3e-4 and 1e-4 read it under (0.30 and 0.76).
+- At 1e-5, ff_hot sample 7 drifts by 1.11 uV/ms: its period means settle slowly through the whole window (-16.075 uV around 89 us to -16.049 uV around 119 us). 2e-4 and "1e-4, trtol 7" read it over the limit too (1.41 and 1.02), while 3e-4 and 1e-4 read it under (0.30 and 0.76). The drift came from a hold node near VSS (doc/failures/cmfb-autozero-level-hot.md), which the autozero loop of cmfb no longer allows.
 - "1e-4, trtol 7" reads the offset of the four samples run at 1e-5 within 0.09 uV (tt 6) and every other sample within 0.23 uV of 1e-4 (tt 2). Its drift scatters by up to 0.5 uV/ms (tt 6 reads 0.50 against 0.10 at 1e-5).
 - Time points in 120 us: about 42,700 at "1e-4, trtol 7", 54,800 at 2e-4, 50,000 at 3e-4, 64,000 at 1e-4 (trtol 1); the former 150 us runs at 1e-4 held about 80,000.
 

@@ -28,4 +28,4 @@ A fit over single half-periods also turned the alternation between the two chop 
 
 The offset bench runs to 120 us and reads at 90 to 105 us and 105 to 120 us, after READY, where the steps still repeat. `measure.py offset` fits the drift to the means of whole chop periods (`period_slope`, with tests in tests/test_measure.py). Over 90 to 120 us the three samples above read at most 0.13 uV/ms in magnitude at any of the three tolerances.
 
-The bench runs at the configuration's reltol = 1e-4 with trtol kept at ngspice's default of 7 (`set xtrtol=7`), chosen in doc/simulation-options.md, section 5. That comparison also found a drift that is not numerical: at 1e-5, ff_hot sample 7 settles slowly through the whole read and drifts by 1.11 uV/ms from 90 to 120 us, and the bench reads it as 1.02. offset_drift stays in signoff/pending for it; its slow node is not yet found.
+The bench runs at the configuration's reltol = 1e-4 with trtol kept at ngspice's default of 7 (`set xtrtol=7`), chosen in doc/simulation-options.md, section 5. That comparison also found a drift that is not numerical: at 1e-5, ff_hot sample 7 settles slowly through the whole read and drifts by 1.11 uV/ms from 90 to 120 us, and the bench reads it as 1.02. Its cause was the autozero level at ff and 125 C, which left one hold node a few millivolts above VSS, where its switch leaks (doc/failures/cmfb-autozero-level-hot.md). With the autozero loop of cmfb fixed, the same deck drifts by 0.045 uV/ms.
