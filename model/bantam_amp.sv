@@ -5,8 +5,11 @@
 `timescale 1ns / 1ps
 
 // The stage settles during cycles 4 to 14 of each half-period, and the
-// low-pass takes its output in LA. In a half-period with PH1 the op-amp's
-// own errors add to the input, in one with PH2 they subtract.
+// low-pass tracks its output while LA is high and keeps what it held when
+// LA falls. The stage is therefore read at each clock edge in LA, the last
+// one being the edge at which LA falls, before the low-pass updates on that
+// fall. In a half-period with PH1 the op-amp's own errors add to the
+// input, in one with PH2 they subtract.
 module bantam_amp #(
     parameter real GAIN     = 20.0,
     parameter real K3       = 0.0,
@@ -54,7 +57,7 @@ module bantam_amp #(
 
     // White noise of density VN sampled once a half-period of 16 cycles
     // has the variance VN^2 / (2 T).
-    always @(posedge la) begin
+    always @(posedge clk) if (la) begin
         chop  = p1 ? 1.0 : -1.0;
         sigma = VN * $sqrt(1.0 / (2.0 * 16.0 * clock_period));
         noise = sigma * gaussian();

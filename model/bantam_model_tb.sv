@@ -168,16 +168,20 @@ module bantam_model_tb;
     // ------------------------------------------------------------------
 
     initial begin
-        integer file;
+        integer file, n;
         real t;
         #0;
         file = $fopen(out_name, "w");
         if (file == 0) $fatal(1, "cannot open %s", out_name);
+        // instants from their index, so that no rounding adds up and a
+        // stop on the grid is always recorded
+        n = 0;
         t = first_s;
-        while (t <= stop_s) begin
+        while (t <= stop_s + 1e-6 * every_s) begin
             #(t * 1e9 - $realtime);
             $fwrite(file, "%.9e %.9e %.9e\n", t, outp - outn, vdiff);
-            t = t + every_s;
+            n = n + 1;
+            t = first_s + n * every_s;
         end
         $fclose(file);
         $finish;

@@ -446,7 +446,7 @@ def dynamic_range(folder, parameters, record=DR_RECORD, low=10.0, high=10e3):
 
 NOISE_RECORD = 1.0                     # s, resolves 1 Hz
 LINEARITY_LEVELS = np.linspace(-FULL_SCALE, FULL_SCALE, 13)
-LINEARITY_HOLD = 40e-6                 # s a level, the low-pass settles in 30 us
+LINEARITY_HOLD = 60e-6                 # s a level, the low-pass settles to 10 ppm in 50 us
 RIPPLE = 0.01                          # V, 20 mVpp on VDD
 RIPPLE_TONES = [100, 200, 500, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3]
 RIPPLE_PERIODS = 5
@@ -469,15 +469,20 @@ def noise_record(folder, parameters):
 def linearity_record(folder, parameters):
     """Held output at DC levels across the input range, noise off."""
     quiet = dict(parameters, VN=0.0)
-    points = []
+    # the first level also spans the reset, the first autozero window and
+    # the low-pass's start from zero. The longest autozero period keeps the
+    # other windows, whose held output is one chop state's, out of the
+    # reads, as a static measurement would.
+    points = [(0.0, float(LINEARITY_LEVELS[0]))]
     for index, level in enumerate(LINEARITY_LEVELS):
-        points += [(index * LINEARITY_HOLD, float(level)), ((index + 1) * LINEARITY_HOLD - 1e-9, float(level))]
+        points += [(DR_SETTLE + index * LINEARITY_HOLD, float(level)),
+                   (DR_SETTLE + (index + 1) * LINEARITY_HOLD - 1e-9, float(level))]
     write_pwl(Path(folder) / "levels.txt", points)
-    time, output, _ = run_model(folder, quiet, "linearity", len(LINEARITY_LEVELS) * LINEARITY_HOLD,
-                                [f"+pwl={Path(folder) / 'levels.txt'}"])
+    time, output, _ = run_model(folder, quiet, "linearity", DR_SETTLE + len(LINEARITY_LEVELS) * LINEARITY_HOLD,
+                                [f"+pwl={Path(folder) / 'levels.txt'}", "+az_sel=3"])
     held = []
     for index in range(len(LINEARITY_LEVELS)):
-        end = (index + 1) * LINEARITY_HOLD
+        end = DR_SETTLE + (index + 1) * LINEARITY_HOLD
         keep = (time > end - 10e-6) & (time < end)
         if not keep.any():
             raise BenchError(f"no samples at linearity level {index}")

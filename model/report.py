@@ -111,7 +111,13 @@ def report(folder, corners, run):
         lines.append(f"| {words} | {unit} | " + " | ".join(f"{value:.5g}" for value in values) + f" | {verdict} |")
 
     lines += ["", "## 2. Supply rejection against frequency", "",
-              "The table below gives the input-referred rejection of a 20 mVpp tone on VDD.", "",
+              "The table below gives the input-referred rejection of a 20 mVpp tone on VDD. The model carries "
+              "two supply paths from .ac runs at the operating point: one into the switched op-amp, which the "
+              "chopping moves to 200 kHz less the tone, where the low-pass's zero removes it except near 100 kHz, "
+              "and one straight to the output after the low-pass. Paths that only the switching makes, such as "
+              "the supply's pull on the switches' charge, are not in the model, so the transistors' rejection "
+              "of a 10 kHz tone (the psrr row of signoff/bantam.toml) reads lower than the model's: these "
+              "figures show the linear paths alone.", "",
               "| Tone (Hz) | " + " | ".join(f"{corner} (dB)" for corner in corners) + " |",
               "|---|" + "---|" * len(corners)]
     tones = [tone for tone, _ in sweeps[corners[0]]]

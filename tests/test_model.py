@@ -148,6 +148,33 @@ def test_echo_must_match_every_parameter():
         bench.check_echo(partial, values)
 
 
+def test_model_record_ends_on_its_stop_and_reads_its_offset(tmp_path):
+    # the 10 kHz tone of the rejection sweep: 200 half-periods after the
+    # settling, a stop on the sampling grid that a summed time step missed
+    first = bench.FIRST_SAMPLE + math.ceil((bench.DR_SETTLE - bench.FIRST_SAMPLE) / bench.HALF) * bench.HALF
+    stop = first + bench.RIPPLE_PERIODS / 10e3
+    time, output, _ = bench.run_model(tmp_path, parameters(VOS=1e-3), "grid", stop,
+                                      [f"+first={first!r}", f"+every={bench.HALF!r}"])
+    assert len(time) == 201
+    assert abs(time[-1] - stop) < 1e-9
+    assert np.allclose(np.diff(time), bench.HALF, rtol=1e-9)
+    # 1 mV of offset through a gain of 20 and a low-pass of unity gain
+    assert np.allclose(output, 20e-3, atol=1e-9)
+
+
+def test_linearity_record_reads_a_known_cubic(tmp_path):
+    levels = bench.LINEARITY_LEVELS
+    for k3 in (-1.0, 0.5):
+        referred = levels + 1e-4
+        ideal = 20.0 * (referred + k3 * referred ** 3)
+        slope, intercept = np.polyfit(levels, ideal, 1)
+        expected = np.max(np.abs(ideal - slope * levels - intercept)) / (slope * 2 * levels[-1]) * 1e6
+        figures = bench.linearity_record(tmp_path, parameters(K3=k3, VOS=1e-4))
+        assert figures["inl_ppm"] == pytest.approx(expected, rel=0.01)
+        assert figures["gain_fit"] == pytest.approx(slope, rel=1e-4)
+    assert bench.linearity_record(tmp_path, parameters())["inl_ppm"] < 0.1
+
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------

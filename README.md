@@ -24,63 +24,72 @@ The signal path runs from the shunt pins through the input network and the switc
 
 ## 2. Results
 
-The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run C, on the extracted core (capacitance only, fingers merged) with every other block from its schematic. The worst column gives the corner or sample that is furthest from the limit.
+The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run D. The source column says what was simulated: X is the transistor netlist with the core as extracted from its layout (capacitance only, fingers merged) and every other block from its schematic; M is the real-number model with its parameters taken from block runs on X at the same corner; R is the sequencer's RTL in Icarus; F is the sequencer's routed netlist through OpenROAD-flow-scripts with the sky130_fd_sc_hd library. The worst column gives the corner or sample that is furthest from the limit.
 
-| Row | Limit | Typical (tt) | Worst | Met |
-|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V, tt | 19.989 | | yes |
-| function | 19.8 to 20.2 V/V | 19.989 | 19.966 (ss_cold) | yes |
-| gain | 19.8 to 20.2 V/V | 19.986 | 19.963 (ss_cold) | yes |
-| offset | at most 100 uV, 8 samples | 25.66 (sample 6) | 44.37 (ss_cold sample 1) | yes |
-| noise | at most 120 nV/rtHz | 96.1 | 117.8 (ff_hot) | yes |
-| psrr | at least 70 dB | 110.9 | 100.2 (ss_cold) | yes |
-| pm_az | at least 50 deg | 81.8 | 81.8 (tt) | yes |
-| pm_chop | at least 50 deg | 102.6 | 97.7 (ff_hot) | yes |
-| settle | at most 5 us | 1.00 | 1.00 (ss_cold) | yes |
-| idd | at most 500 uA, tt | 400.6 | | yes |
-| dr | at least 68 dB (model) | | | not built |
-| offset_stretch | at most 30 uV, 8 samples | 25.66 (sample 6) | 44.37 (ss_cold sample 1) | no (stretch) |
-| psrr_stretch | at least 80 dB | 110.9 | 100.2 (ss_cold) | yes |
-| pm_cmfb | at least 50 deg | 69.1 | 67.2 (ss_cold) | yes |
-| lpf_pm | at least 50 deg | 60.5 | 57.6 (ff_hot) | yes |
-| lpf_pm_cm | at least 50 deg | 109.4 | 106.5 (ff_hot) | yes |
-| model_gain | at most 0.1 dB | | | not built |
-| seq_bench, seq_checks, seq_reset | 0 failures, 100 checks, 0 unknown outputs | | | not built |
-| seq_route and the four slack rows | 0 violations, slack of 0 ns or more | | | not built |
-| psrr_mismatch | at least 70 dB, tt, 2 samples | | 99.63 (sample 1) | yes |
-| window_gain | at most 0.01 %, ff_hot | | 0.0040 (ff_hot) | yes |
-| recovery_cm | at most 10 us, ss_cold and ff_hot | | 8.36 (ss_cold) | yes |
-| recovery_cm_fall | at most 10 us, ss_cold and ff_hot | | 3.36 (ss_cold, ff_hot) | yes |
-| recovery_overload | at most 10 us, ss_cold | | 3.36 (ss_cold) | yes |
-| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | | 19.872 (sample 1) | yes |
-| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | | 153.8 (sample 1) | yes |
-| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | | 0.10 (sample 2) | yes |
-| gain_drift | at most 0.01 % | 0.0011 | 0.0017 (ff_hot) | yes |
-| gain_avg | 19.8 to 20.2 V/V | 19.895 | 19.824 (ss_cold) | yes |
-| offset_drift | at most 1 uV/ms, 8 samples | 0.50 (sample 6) | 1.022 (ff_hot sample 7) | no |
-| tail_headroom | at least 0.2 V, ss_cold | 0.79 | 0.412 (ss_cold) | yes |
-| refs_pm_az | at least 50 deg | 100.0 | 97.9 (ff_hot) | yes |
-| refs_pm_chop | at least 50 deg | 79.6 | 72.0 (ff_hot) | yes |
+| Row | Limit | Source | Typical (tt) | Worst | Met |
+|---|---|---|---|---|---|
+| function_tt | 19.8 to 20.2 V/V, tt | X | 19.989 | | yes |
+| function | 19.8 to 20.2 V/V | X | 19.989 | 19.966 (ss_cold) | yes |
+| gain | 19.8 to 20.2 V/V | X | 19.986 | 19.963 (ss_cold) | yes |
+| offset | at most 100 uV, 8 samples | X | 25.65 (sample 6) | 45.29 (ss_cold sample 1) | yes |
+| noise | at most 120 nV/rtHz | X, estimate from .noise and the folded kT/C | 96.08 | 117.8 (ff_hot) | yes |
+| psrr | at least 70 dB | X | 112.1 | 103.8 (ss_cold) | yes |
+| pm_az | at least 50 deg | X | 81.64 | 81.64 (tt) | yes |
+| pm_chop | at least 50 deg | X | 102.6 | 97.72 (ff_hot) | yes |
+| settle | at most 5 us | X | 0.997 | 1.002 (ss_cold) | yes |
+| idd | at most 500 uA, tt | X | 400.6 | | yes |
+| dr | at least 68 dB | M | 72.75 | 70.98 (ff_hot) | yes |
+| offset_stretch | at most 30 uV, 8 samples | X | 25.65 (sample 6) | 45.29 (ss_cold sample 1) | no (stretch) |
+| psrr_stretch | at least 80 dB | X | 112.1 | 103.8 (ss_cold) | yes |
+| pm_cmfb | at least 50 deg | X | 65.07 | 62.73 (ss_cold) | yes |
+| lpf_pm | at least 50 deg | X | 60.54 | 57.63 (ff_hot) | yes |
+| lpf_pm_cm | at least 50 deg | X | 109.4 | 106.5 (ff_hot) | yes |
+| model_gain | at most 0.1 dB | M against X | 0.0013 | 0.0056 (ss_cold) | yes |
+| seq_bench | 0 failed checks | R with M | 0 | | yes |
+| seq_checks | at least 100 checks | R with M | 2696600 | | yes |
+| seq_reset | 0 unknown outputs | R | 0 | | yes |
+| seq_route | 0 routing and DRC violations | F | 0 | | yes |
+| seq_setup_slow | slack at least 0 ns, 5 % derate | F | 12.944 | | yes |
+| seq_hold_slow | slack at least 0 ns, 5 % derate | F | 0.3922 | | yes |
+| seq_setup_fast | slack at least 0 ns, 5 % derate | F | 14.696 | | yes |
+| seq_hold_fast | slack at least 0 ns, 5 % derate | F | 0.1975 | | yes |
+| psrr_mismatch | at least 70 dB, tt, 2 samples | X | | 99.98 (sample 1) | yes |
+| window_gain | at most 0.01 %, ff_hot | X | | 0.0035 (ff_hot) | yes |
+| recovery_cm | at most 10 us, ss_cold and ff_hot | X | | 8.359 (ss_cold) | yes |
+| recovery_cm_fall | at most 10 us, ss_cold and ff_hot | X | | 3.359 (ss_cold) | yes |
+| recovery_overload | at most 10 us, ss_cold | X | | 3.359 (ss_cold) | yes |
+| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | X | | 19.872 (sample 1) | yes |
+| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | X | | 153.8 (sample 1) | yes |
+| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | X | | 0.10 (sample 2) | yes |
+| gain_drift | at most 0.01 % | X | 0.0010 | 0.0014 (ff_hot) | yes |
+| gain_avg | 19.8 to 20.2 V/V | X | 19.895 | 19.823 (ss_cold) | yes |
+| offset_drift | at most 1 uV/ms, 8 samples | X | 0.50 (sample 6) | 0.52 (ff_hot sample 3) | yes |
+| tail_headroom | at least 0.2 V, ss_cold | X | | 0.412 (ss_cold) | yes |
+| refs_pm_az | at least 50 deg | X | 100.0 | 97.93 (ff_hot) | yes |
+| refs_pm_chop | at least 50 deg | X | 79.64 | 72.03 (ff_hot) | yes |
 
-The rows below were also run with the schematic of the core (run B), beside the extracted core of run C (run A read the same figures).
+The rows below were also run with the schematic of the core (run B), beside the extracted core of run D. Run B was made before the autozero common-mode loop's sense devices were resized (doc/failures/cmfb-autozero-level-hot.md); run C, on the extracted core before that change, read the same gains within 0.001 V/V.
 
-| Row | Corner | Schematic | Extracted |
+| Row | Corner | Schematic (B) | Extracted (D) |
 |---|---|---|---|
-| gain | tt, ss_cold, ff_hot | 19.983, 19.957, 19.977 | 19.986, 19.963, 19.976 |
-| function | tt, ss_cold, ff_hot | 19.983, 19.959, 19.980 | 19.989, 19.966, 19.980 |
-| pm_az | tt, ss_cold, ff_hot | 81.9, 82.6, 82.7 deg | 81.8, 84.1, 82.8 deg |
+| gain | tt, ss_cold, ff_hot | 19.983, 19.957, 19.977 | 19.986, 19.963, 19.977 |
+| function | tt, ss_cold, ff_hot | 19.983, 19.959, 19.980 | 19.989, 19.966, 19.981 |
+| pm_az | tt, ss_cold, ff_hot | 81.9, 82.6, 82.7 deg | 81.6, 83.6, 82.5 deg |
 | pm_chop | tt, ss_cold, ff_hot | 103.2, 120.0, 98.3 deg | 102.6, 119.5, 97.7 deg |
 | settle | tt, ss_cold, ff_hot | 1.00, 1.00, 1.00 us | 1.00, 1.00, 1.00 us |
 
-The runs are listed below. All of them are ngspice 45 on the sky130A models with the sequencer in Icarus through d_cosim.
+The runs are listed below. The transistor runs are ngspice 45 on the sky130A models with the sequencer in Icarus through d_cosim.
 
 | Run | What was run |
 |---|---|
 | A | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/bantam.toml` and `signoff run signoff/core.toml`. Its 60 ngspice runs took 304 CPU-minutes of analysis, 182 of them in the 24 offset runs. The core configuration passed, the planted fault was caught, and the amplifier's verdict failed only on hold_drift_diff, whose 0.10 mV signoff read as a unit error until the hold bench listed it in as_printed |
-| C | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, at the commit that moved the offset bench to 120 us with trtol 7 and the psrr read back to five tone periods (doc/simulation-options.md). It took 2263 s (37.7 min); its 60 ngspice runs took 274.3 CPU-minutes of analysis: 113.9 in the 24 offset runs, 81.7 in the five psrr runs, 38.3 in the three chain runs and 14.0 in the window run. Both configurations ended as their pending list allows: signoff/core.toml PASS, signoff/bantam.toml OPEN on the rows of signoff/pending alone, and the planted faults caught |
 | B | `signoff sim signoff/bantam.toml chain stability startup --corner CORNER --schematic` at tt, ss_cold and ff_hot, 2026-12-24 |
+| C | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, at the commit that moved the offset bench to 120 us with trtol 7 and the psrr read back to five tone periods (doc/simulation-options.md). It took 2263 s (37.7 min) |
+| D | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit a393489. It took 2083 s (34.7 min) on 8 cores; its ngspice runs took 237.2 CPU-minutes of analysis: 84.7 in the 24 offset runs, 72.2 in the five psrr runs, 27.3 in the three chain runs, 11.8 in the window run, 16.0 in the block runs of the model's two benches and 5.5 in the planted faults. Both configurations ended SIGNOFF PASS, and the four planted faults were caught |
+| M | `make mismatch` (doc/mismatch.md) |
+| R | `make model` (doc/model.md) |
 
-Rows marked no or not built are listed in signoff/pending, together with the parts that are not built yet (the model, the sequencer's own bench and flow, and two of the planted faults). The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The whole `.ci/run` took 37.7 minutes of wall time in run C (2263 s), under the 45-minute limit and over the 30 minutes that CI aims at (signoff/pending, ci_time). The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, and the solver settings in doc/simulation-options.md.
+Every row is met. offset_stretch is the specification's stretch goal and gates nothing. The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The whole `.ci/run` took 34.7 minutes of wall time in run D (2083 s), under the 45-minute limit and over the 30 minutes that CI aims at (signoff/pending, ci_time). The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md.
 
 ## 3. Using the project
 

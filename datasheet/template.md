@@ -152,7 +152,7 @@ The reset answers five failing cases of the design review, listed below with the
 | R9 | a common-mode step or an overload leaves the output wrong until the next reset | recovery_cm, recovery_overload | {{worst:recovery_cm}}, {{worst:recovery_overload}} |
 | R10 | the resistive common-mode sense leaks the held charge while the buffers are off | window_gain | {{worst:window_gain}} |
 
-The reset kT/C is white because each half-period starts from a fresh sample, and it is counted in the noise estimate. The offset drift of one ff_hot sample is still over its limit (section 4.5).
+The reset kT/C is white because each half-period starts from a fresh sample, and it is counted in the noise estimate.
 
 ### 6.4 Autozero period and hold leakage
 
@@ -216,7 +216,7 @@ The core covers {{figure_of_run:core:core.area_um2}} um² and carries {{figure_o
 
 ## 10. Behavioural model
 
-The real-number SystemVerilog model in model/ has the IP's pins, with real-valued analog pins, and runs the sequencer of rtl/bantam_seq.sv for its phases. In each half-period k the switched op-amp stage (bantam_amp.sv) takes the input at the start of LA, with the chop state c = +1 in PH1 and -1 in PH2, and the low-pass (bantam_lpf.sv) updates its output at the end of LA.
+The real-number SystemVerilog model in model/ has the IP's pins, with real-valued analog pins, and runs the sequencer of rtl/bantam_seq.sv for its phases. In each half-period k the switched op-amp stage (bantam_amp.sv) is read at every clock edge while LA is high, with the chop state c = +1 in PH1 and -1 in PH2, and the low-pass (bantam_lpf.sv) updates its output with the last of these reads when LA falls, as its sampling capacitor tracks the stage during LA and keeps what it held at the fall.
 
 ```
 u[k] = vin + VOS + c[k] (VOS_CHOP + PS_AMP (VDD - VDD_NOM)) + n[k],   n[k] ~ N(0, VN^2 / (2 T))
