@@ -111,18 +111,47 @@ XMDFN  CFN  RSTB  CFN  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as
 * ---------------------------------------------------------------------------
 * LVT for the same mid-supply reason as the input gates. The bridge gate
 * takes the differential charge straight across, so VREF_CHOP only sees the
-* common-mode residue. Output injection is overwritten by the loop once the
-* buffers take over, so no dummies.
+* common-mode residue. The output switches run from a delayed copy of RST,
+* so they open only after VG and CF are isolated: a differential step on the
+* outputs while CF still sits on VREF_AZ would be stored in Cf as offset,
+* and its size follows the gate swing and so the supply
+* (doc/failures/psrr-mismatch-reset-order.md). Once VG and CF float, output
+* injection is overwritten by the loop when the buffers take over, so no
+* dummies.
+
+* Delay: four inverters, the first and third at l=0.5. With the clkdrv pair
+* on 150 fF, the first output gate starts to move 0.13 ns (ff, 125 C) to
+* 0.32 ns (ss, -40 C) after RST has fallen to 10% of VDD, when the VG and CF
+* switches are off. The buffers take over a clock later.
+XMT1N  rsd1   RST    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMT1P  rsd1   RST    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMT2N  rsd2   rsd1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMT2P  rsd2   rsd1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMT3N  rsd3   rsd2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMT3P  rsd3   rsd2   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+* driver, 1/0.15 and 2.5/0.15 for about 0.3 ns edges on the 20 fF RSTO line
+XMT4N  RSTO   rsd3   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMT4P  RSTO   rsd3   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58
+
+* the same chain for the complement, 35 fF of PMOS gate on RSTOB
+XMU1N  rsb1   RSTB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMU1P  rsb1   RSTB   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMU2N  rsb2   rsb1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMU2P  rsb2   rsb1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMU3N  rsb3   rsb2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMU3P  rsb3   rsb2   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMU4N  RSTOB  rsb3   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMU4P  RSTOB  rsb3   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58
 
 * bridge, 8/0.15 and 8/0.35 for a few ns on 1.25 pF differential
-XMRBN  AMPP RST   AMPN VSS  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMRBP  AMPP RSTB  AMPN VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMRBN  AMPP RSTO  AMPN VSS  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMRBP  AMPP RSTOB AMPN VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * common mode to VREF_CHOP, minimum size to keep its kick small
-XMROPN AMPP RST   VREF_CHOP VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMROPP AMPP RSTB  VREF_CHOP VDD  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMRONN AMPN RST   VREF_CHOP VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMRONP AMPN RSTB  VREF_CHOP VDD  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMROPN AMPP RSTO  VREF_CHOP VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMROPP AMPP RSTOB VREF_CHOP VDD  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMRONN AMPN RSTO  VREF_CHOP VSS  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMRONP AMPN RSTOB VREF_CHOP VDD  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * Wire load estimates
