@@ -223,14 +223,33 @@ def psrr_plot(args, axes):
     traces = read_psrr_sweep(args.psrr)
     if not args.model_run:
         raise PlotError("--model-run names the run of the model's sweep")
+    path = os.path.join(args.build, "signoff", "bantam", "spec", "values.csv")
+    entries = datasheet.read_values(path, datasheet.read_config(args.root, "signoff/bantam.toml")).get("psrr")
+    if not entries:
+        raise PlotError(f"{path}: no psrr row")
+    transistors = {entry["corner"]: entry["value"] for entry in entries}
+    # a model figure above the top means that its record held no tone
+    top = 200.0
     for corner, (frequency, rejection) in traces.items():
-        axes.semilogx(frequency, rejection, linewidth=0.8, label=corner or None)
+        frequency, rejection = np.asarray(frequency), np.asarray(rejection)
+        line, = axes.semilogx(frequency, np.minimum(rejection, top), linewidth=0.8,
+                              label=f"model, {corner}" if corner else "model")
+        above = rejection > top
+        if above.any():
+            axes.plot(frequency[above], np.full(above.sum(), top), "^", color=line.get_color(), markersize=5)
+        if corner in transistors:
+            axes.plot([10e3], [transistors[corner]], "o", color=line.get_color(), markersize=5,
+                      label=f"transistors, {corner}")
     axes.axhline(read_limits(args.root)["psrr"]["min"], color="red", linewidth=0.8, label="limit at 10 kHz")
     axes.axvline(10e3, color="grey", linewidth=0.5)
-    axes.set(xlabel="frequency of the supply tone (Hz)", ylabel="input-referred rejection (dB)")
-    axes.legend(fontsize=7)
-    return ("Supply rejection of the real-number model against the frequency of the supply tone.",
-            run_text(args.model_run), datasheet.NETLISTS["M"])
+    axes.set(xlabel="frequency of the supply tone (Hz)", ylabel="input-referred rejection (dB)",
+             ylim=(60, top + 10))
+    axes.legend(fontsize=6, ncol=2)
+    return ("Supply rejection of the real-number model against the frequency of the supply tone (lines), "
+            "with the transistors' rejection of the 10 kHz tone of the psrr row (dots). A triangle at "
+            f"{top:g} dB marks a model record that held no measurable tone.",
+            f"{run_text(args.model_run)} and {run_text(args.run)}",
+            f"{datasheet.NETLISTS['M']}; dots: {datasheet.NETLISTS['X']}")
 
 
 PLOTS = {

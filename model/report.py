@@ -117,7 +117,8 @@ def report(folder, corners, run):
               "and one straight to the output after the low-pass. Paths that only the switching makes, such as "
               "the supply's pull on the switches' charge, are not in the model, so the transistors' rejection "
               "of a 10 kHz tone (the psrr row of signoff/bantam.toml) reads lower than the model's: these "
-              "figures show the linear paths alone.", "",
+              "figures show the linear paths alone. A figure above 200 dB means that the model's record holds "
+              "no tone that the read can tell from the arithmetic's rounding.", "",
               "| Tone (Hz) | " + " | ".join(f"{corner} (dB)" for corner in corners) + " |",
               "|---|" + "---|" * len(corners)]
     tones = [tone for tone, _ in sweeps[corners[0]]]

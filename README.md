@@ -24,53 +24,53 @@ The signal path runs from the shunt pins through the input network and the switc
 
 ## 2. Results
 
-The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run D. The source column says what was simulated: X is the transistor netlist with the core as extracted from its layout (capacitance only, fingers merged) and every other block from its schematic; M is the real-number model with its parameters taken from block runs on X at the same corner; R is the sequencer's RTL in Icarus; F is the sequencer's routed netlist through OpenROAD-flow-scripts with the sky130_fd_sc_hd library. The worst column gives the corner or sample that is furthest from the limit.
+The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run E. The source column says what was simulated: X is the transistor netlist with the core as extracted from its layout (capacitance only, fingers merged) and every other block from its schematic; M is the real-number model with its parameters taken from block runs on X at the same corner; R is the sequencer's RTL in Icarus; F is the sequencer's routed netlist through OpenROAD-flow-scripts with the sky130_fd_sc_hd library. The worst column gives the corner or sample that is furthest from the limit.
 
 | Row | Limit | Source | Typical (tt) | Worst | Met |
 |---|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V, tt | X | 19.989 | | yes |
-| function | 19.8 to 20.2 V/V | X | 19.989 | 19.966 (ss_cold) | yes |
-| gain | 19.8 to 20.2 V/V | X | 19.986 | 19.963 (ss_cold) | yes |
-| offset | at most 100 uV, 8 samples | X | 25.65 (sample 6) | 45.29 (ss_cold sample 1) | yes |
+| function_tt | 19.8 to 20.2 V/V, tt | X | 19.9887 |  | yes |
+| function | 19.8 to 20.2 V/V | X | 19.9887 | 19.9661 (ss_cold) | yes |
+| gain | 19.8 to 20.2 V/V | X | 19.9858 | 19.9626 (ss_cold) | yes |
+| offset | at most 100 uV, 8 samples | X | 15.14 (sample 4) | 53.16 (ss_cold sample 5) | yes |
 | noise | at most 120 nV/rtHz | X, estimate from .noise and the folded kT/C | 96.08 | 117.8 (ff_hot) | yes |
-| psrr | at least 70 dB | X | 112.1 | 103.8 (ss_cold) | yes |
+| psrr | at least 70 dB | X | 111.5 | 102.9 (ss_cold) | yes |
 | pm_az | at least 50 deg | X | 81.64 | 81.64 (tt) | yes |
 | pm_chop | at least 50 deg | X | 102.6 | 97.72 (ff_hot) | yes |
-| settle | at most 5 us | X | 0.997 | 1.002 (ss_cold) | yes |
-| idd | at most 500 uA, tt | X | 400.6 | | yes |
-| dr | at least 68 dB | M | 72.75 | 70.98 (ff_hot) | yes |
-| offset_stretch | at most 30 uV, 8 samples | X | 25.65 (sample 6) | 45.29 (ss_cold sample 1) | no (stretch) |
-| psrr_stretch | at least 80 dB | X | 112.1 | 103.8 (ss_cold) | yes |
+| settle | at most 5 us | X | 0.9973 | 1.002 (ss_cold) | yes |
+| idd | at most 500 uA, tt | X | 400.6 |  | yes |
+| dr | at least 68 dB | M | 72.86 | 71.09 (ff_hot) | yes |
+| offset_stretch | at most 30 uV, 8 samples | X | 15.14 (sample 4) | 53.16 (ss_cold sample 5) | no (stretch) |
+| psrr_stretch | at least 80 dB | X | 111.5 | 102.9 (ss_cold) | yes |
 | pm_cmfb | at least 50 deg | X | 65.07 | 62.73 (ss_cold) | yes |
 | lpf_pm | at least 50 deg | X | 60.54 | 57.63 (ff_hot) | yes |
 | lpf_pm_cm | at least 50 deg | X | 109.4 | 106.5 (ff_hot) | yes |
-| model_gain | at most 0.1 dB | M against X | 0.0013 | 0.0056 (ss_cold) | yes |
-| seq_bench | 0 failed checks | R with M | 0 | | yes |
-| seq_checks | at least 100 checks | R with M | 2696600 | | yes |
-| seq_reset | 0 unknown outputs | R | 0 | | yes |
-| seq_route | 0 routing and DRC violations | F | 0 | | yes |
-| seq_setup_slow | slack at least 0 ns, 5 % derate | F | 12.944 | | yes |
-| seq_hold_slow | slack at least 0 ns, 5 % derate | F | 0.3922 | | yes |
-| seq_setup_fast | slack at least 0 ns, 5 % derate | F | 14.696 | | yes |
-| seq_hold_fast | slack at least 0 ns, 5 % derate | F | 0.1975 | | yes |
-| psrr_mismatch | at least 70 dB, tt, 2 samples | X | | 99.98 (sample 1) | yes |
-| window_gain | at most 0.01 %, ff_hot | X | | 0.0035 (ff_hot) | yes |
-| recovery_cm | at most 10 us, ss_cold and ff_hot | X | | 8.359 (ss_cold) | yes |
-| recovery_cm_fall | at most 10 us, ss_cold and ff_hot | X | | 3.359 (ss_cold) | yes |
-| recovery_overload | at most 10 us, ss_cold | X | | 3.359 (ss_cold) | yes |
-| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | X | | 19.872 (sample 1) | yes |
-| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | X | | 153.8 (sample 1) | yes |
-| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | X | | 0.10 (sample 2) | yes |
-| gain_drift | at most 0.01 % | X | 0.0010 | 0.0014 (ff_hot) | yes |
-| gain_avg | 19.8 to 20.2 V/V | X | 19.895 | 19.823 (ss_cold) | yes |
-| offset_drift | at most 1 uV/ms, 8 samples | X | 0.50 (sample 6) | 0.52 (ff_hot sample 3) | yes |
-| tail_headroom | at least 0.2 V, ss_cold | X | | 0.412 (ss_cold) | yes |
-| refs_pm_az | at least 50 deg | X | 100.0 | 97.93 (ff_hot) | yes |
+| model_gain | at most 0.1 dB | M against X | 0.00445 | 0.006412 (ff_hot) | yes |
+| seq_bench | 0 failed checks | R with M | 0 |  | yes |
+| seq_checks | at least 100 checks | R with M | 2696591 |  | yes |
+| seq_reset | 0 unknown outputs | R | 0 |  | yes |
+| seq_route | 0 routing and DRC violations | F | 0 |  | yes |
+| seq_setup_slow | slack at least 0 ns, 5 % derate | F | 12.944 |  | yes |
+| seq_hold_slow | slack at least 0 ns, 5 % derate | F | 0.3922 |  | yes |
+| seq_setup_fast | slack at least 0 ns, 5 % derate | F | 14.6961 |  | yes |
+| seq_hold_fast | slack at least 0 ns, 5 % derate | F | 0.1975 |  | yes |
+| psrr_mismatch | at least 70 dB, tt, 2 samples | X | 94.93 (sample 1) | 94.93 (tt sample 1) | yes |
+| window_gain | at most 0.01 %, ff_hot | X |  | 0.003466 (ff_hot) | yes |
+| recovery_cm | at most 10 us, ss_cold and ff_hot | X |  | 8.359 (ss_cold) | yes |
+| recovery_cm_fall | at most 10 us, ss_cold and ff_hot | X |  | 3.359 (ss_cold) | yes |
+| recovery_overload | at most 10 us, ss_cold | X |  | 3.359 (ss_cold) | yes |
+| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | X |  | 19.868 (ss_cold sample 1) | yes |
+| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | X |  | 153.805 (ff_hot sample 1) | yes |
+| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | X |  | 0.1024 (ff_hot sample 2) | yes |
+| gain_drift | at most 0.01 % | X | 0.001137 | 0.001449 (ff_hot) | yes |
+| gain_avg | 19.8 to 20.2 V/V | X | 19.8947 | 19.8232 (ss_cold) | yes |
+| offset_drift | at most 1 uV/ms, 8 samples | X | 0.4077 (sample 2) | 0.5769 (ff_hot sample 6) | yes |
+| tail_headroom | at least 0.2 V, ss_cold | X |  | 0.4124 (ss_cold) | yes |
+| refs_pm_az | at least 50 deg | X | 100 | 97.93 (ff_hot) | yes |
 | refs_pm_chop | at least 50 deg | X | 79.64 | 72.03 (ff_hot) | yes |
 
-The rows below were also run with the schematic of the core (run B), beside the extracted core of run D. Run B was made before the autozero common-mode loop's sense devices were resized (doc/failures/cmfb-autozero-level-hot.md); run C, on the extracted core before that change, read the same gains within 0.001 V/V.
+The rows below were also run with the schematic of the core (run B), beside the extracted core of run E. Run B was made before the autozero common-mode loop's sense devices were resized (doc/failures/cmfb-autozero-level-hot.md) and before the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md); run C, on the extracted core before the first of those changes, read the same gains within 0.001 V/V.
 
-| Row | Corner | Schematic (B) | Extracted (D) |
+| Row | Corner | Schematic (B) | Extracted (E) |
 |---|---|---|---|
 | gain | tt, ss_cold, ff_hot | 19.983, 19.957, 19.977 | 19.986, 19.963, 19.977 |
 | function | tt, ss_cold, ff_hot | 19.983, 19.959, 19.980 | 19.989, 19.966, 19.981 |
@@ -86,10 +86,11 @@ The runs are listed below. The transistor runs are ngspice 45 on the sky130A mod
 | B | `signoff sim signoff/bantam.toml chain stability startup --corner CORNER --schematic` at tt, ss_cold and ff_hot, 2026-12-24 |
 | C | `.ci/run` in a fresh clone with an empty HOME, 2026-12-24, at the commit that moved the offset bench to 120 us with trtol 7 and the psrr read back to five tone periods (doc/simulation-options.md). It took 2263 s (37.7 min) |
 | D | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit a393489. It took 2083 s (34.7 min) on 8 cores; its ngspice runs took 237.2 CPU-minutes of analysis: 84.7 in the 24 offset runs, 72.2 in the five psrr runs, 27.3 in the three chain runs, 11.8 in the window run, 16.0 in the block runs of the model's two benches and 5.5 in the planted faults. Both configurations ended SIGNOFF PASS, and the four planted faults were caught |
-| M | `make mismatch` (doc/mismatch.md) |
-| R | `make model` (doc/model.md) |
+| E | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit d57f552, after the output reset was delayed. It took 3050 s (50.8 min) on 8 cores; its ngspice runs took 342.7 CPU-minutes of analysis: 117.5 in the 24 offset runs, 106.7 in the five psrr runs, 39.5 in the three chain runs, 18.6 in the window run, 21.5 in the block runs of the model's two benches and 4.9 in the planted faults. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. Run alone beside one other run on the same machine afterwards, the offset deck of tt sample 1 took 157 s with 43,977 time points, and the same deck with the former frontend 141 s with 42,352, so the delay costs about 11 % of a transient run; the eight concurrent offset runs of run E took 1.25 times longer again than those of run D with that added |
+| M | `make mismatch SIM_JOBS=5` in a fresh clone at commit 9f6a154, 2026-12-25, which runs `signoff sim mismatch/mismatch.toml offset --corner ff_hot --samples 32 -j 5` and `signoff sim mismatch/mismatch.toml psrr --corner ss_cold,ff_hot --samples 2 -j 5` (doc/mismatch.md) |
+| R | `make model SIM_JOBS=3` in a fresh clone at commit 9f6a154, 2026-12-25, which runs `signoff sim model/records.toml model_records --corner tt,ss_cold,ff_hot -j 3` (doc/model.md) |
 
-Every row is met. offset_stretch is the specification's stretch goal and gates nothing. The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The whole `.ci/run` took 34.7 minutes of wall time in run D (2083 s), under the 45-minute limit and over the 30 minutes that CI aims at (signoff/pending, ci_time). The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md.
+Every row of both configurations is met in run E. offset_stretch is the specification's stretch goal and gates nothing. The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The long mismatch runs of run M met the offset limit in all 32 samples at ff_hot (worst 28.72 uV) and the supply rejection at ss_cold and ff_hot (worst 77.3 dB, ss_cold sample 2), after the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md); one sample's offset drift read 1.294 uV/ms against the project's 1 uV/ms (signoff/pending, offset_drift_mismatch). The whole `.ci/run` took 50.8 minutes of wall time in run E (3050 s), over the 45-minute limit and the 30 minutes that CI aims at (signoff/pending, ci_time). The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md. doc/crossings.md was run on 2026-12-24, before the autozero common-mode loop's sense devices were resized and the output reset was delayed, so its cmfb and frontend figures are those of the former sizes.
 
 ## 3. Using the project
 
@@ -160,4 +161,4 @@ The files are laid out as below.
 | crossings/ | configuration and report of the crossings run |
 | mismatch/ | configuration and report of the long mismatch runs |
 | tests/ | unit tests of the Python scripts, the sequencer's bench and reset test, block check decks and test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, the notes on design failures, the core layout (layout.md), the solver settings and their comparison (simulation-options.md), and the crossings and mismatch records |
+| doc/ | the datasheet (datasheet.md, made by `make datasheet`) and its plots (made by `make plots`), design review, the notes on design failures, the core layout (layout.md), the solver settings and their comparison (simulation-options.md), and the crossings, mismatch and model records |

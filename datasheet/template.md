@@ -108,7 +108,7 @@ The step response of the whole amplifier is shown below. The input steps through
 
 {{figure:step_response.png}}
 
-The offset over the mismatch seeds is shown below, against the specification's limit and its stretch goal.
+The offset over the mismatch seeds is shown below, against the specification's limit and its stretch goal. The 32 seeds of the second run come from `make mismatch`, whose record in doc/mismatch.md also holds the supply rejection over mismatch at ss_cold and ff_hot and the offset drift of each seed; one seed's drift reads above the project's 1 uV/ms and stands in signoff/pending (offset_drift_mismatch).
 
 {{figure:offset_mismatch.png}}
 

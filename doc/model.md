@@ -12,29 +12,29 @@ The table below gives each record at each corner, with the specification's limit
 |---|---|---|---|---|---|
 | closed-loop gain of the switched op-amp in PH1 (.ac) | V/V | 19.991 | 19.992 | 19.982 |  |
 | DC gain of the low-pass (fitted step response) | V/V | 0.99931 | 0.99852 | 0.99918 |  |
-| gain, straight line through -60 to +60 mV | V/V | 19.976 | 19.961 | 19.965 | yes |
-| largest deviation from that line, of the 2.4 V full scale | ppm | 8.6354 | 8.4451 | 12.698 |  |
-| residual offset (network run) | uV | -10.69 | -19.13 | -10.46 | yes |
+| gain, straight line through -60 to +60 mV | V/V | 19.977 | 19.961 | 19.965 | yes |
+| largest deviation from that line, of the 2.4 V full scale | ppm | 8.0403 | 7.6839 | 12.658 |  |
+| residual offset (network run) | uV | -10.73 | -19.21 | -10.46 | yes |
 | noise density of the estimate that the model carries | nV/rtHz | 96.08 | 78.47 | 117.8 | yes |
 | noise density from 1 to 10 kHz, one-second record | nV/rtHz | 97.429 | 79.57 | 119.44 | yes |
 | input noise from 1 Hz to 10 kHz, one-second record | uV | 9.7199 | 7.9382 | 11.916 |  |
-| dynamic range from 10 Hz to 10 kHz, 0.2 s records | dB | 72.863 | 74.621 | 71.093 | yes |
+| dynamic range from 10 Hz to 10 kHz, 0.2 s records | dB | 72.863 | 74.622 | 71.093 | yes |
 | dynamic range from 1 Hz to 10 kHz, one-second records | dB | 72.797 | 74.556 | 71.028 | yes |
 | lowest supply rejection from 100 Hz to 100 kHz | dB | 98.674 | 99.958 | 97.406 | yes |
 
 ## 2. Supply rejection against frequency
 
-The table below gives the input-referred rejection of a 20 mVpp tone on VDD. The model carries two supply paths from .ac runs at the operating point: one into the switched op-amp, which the chopping moves to 200 kHz less the tone, where the low-pass's zero removes it except near 100 kHz, and one straight to the output after the low-pass. Paths that only the switching makes, such as the supply's pull on the switches' charge, are not in the model, so the transistors' rejection of a 10 kHz tone (the psrr row of signoff/bantam.toml) reads lower than the model's: these figures show the linear paths alone.
+The table below gives the input-referred rejection of a 20 mVpp tone on VDD. The model carries two supply paths from .ac runs at the operating point: one into the switched op-amp, which the chopping moves to 200 kHz less the tone, where the low-pass's zero removes it except near 100 kHz, and one straight to the output after the low-pass. Paths that only the switching makes, such as the supply's pull on the switches' charge, are not in the model, so the transistors' rejection of a 10 kHz tone (the psrr row of signoff/bantam.toml) reads lower than the model's: these figures show the linear paths alone. A figure above 200 dB means that the model's record holds no tone that the read can tell from the arithmetic's rounding.
 
 | Tone (Hz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
-| 100 | 175.2 | 175.6 | 171.8 |
-| 200 | 168.8 | 169.8 | 167 |
-| 500 | 161.3 | 162.3 | 160.2 |
-| 1000 | 157.2 | 157.7 | 156.9 |
-| 2000 | 149.1 | 150.2 | 148.3 |
-| 5000 | 149.3 | 150.2 | 148.1 |
-| 10000 | 149.6 | 154.7 | 143.3 |
+| 100 | 174 | 175.6 | 171.8 |
+| 200 | 168.5 | 169.8 | 167 |
+| 500 | 161.2 | 162.3 | 160.2 |
+| 1000 | 157.1 | 157.7 | 156.9 |
+| 2000 | 149.2 | 150.2 | 148.3 |
+| 5000 | 149.4 | 150.2 | 148.1 |
+| 10000 | 149.9 | 154.7 | 143.2 |
 | 20000 | 120.8 | 122.1 | 119.4 |
-| 50000 | 179.5 | 240.7 | 236.4 |
+| 50000 | 238 | 239.8 | 235.5 |
 | 100000 | 98.67 | 99.96 | 97.41 |

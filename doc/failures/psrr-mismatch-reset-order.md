@@ -25,4 +25,19 @@ The same runs after the change, first attempt:
 | psrr with mismatch, before | 68.0 dB | 74.23 dB |
 | psrr with mismatch, after | 89.25 dB | 77.3 dB |
 
-The psrr figures come from `signoff sim mismatch/mismatch.toml psrr --corner ss_cold --samples 2 -j 2`, 2026-12-25. What is left of the supply term in sample 2 is the mismatch of the VG and CF switches' own charge, which the dummies cancel only as far as the devices match.
+`make mismatch` at commit 9f6a154 (doc/mismatch.md), against the same target at a393489, gave the figures below.
+
+| make mismatch | Before | After |
+|---|---|---|
+| psrr with mismatch, ss_cold samples 1 and 2 | 68.0, 74.23 dB | 89.25, 77.3 dB |
+| psrr with mismatch, ff_hot samples 1 and 2 | 103.7, 96.29 dB | 104.3, 93.79 dB |
+| offset, 32 samples at ff_hot: mean and sigma of the signed offset | -12.6, 10.07 uV | -10.77, 10.71 uV |
+| offset, 32 samples at ff_hot: worst | 35.88 uV | 28.72 uV |
+| offset drift, 32 samples at ff_hot: worst | 0.8122 uV/ms | 1.294 uV/ms (sample 32, signoff/pending) |
+
+The psrr figures of the first table come from `signoff sim mismatch/mismatch.toml psrr --corner ss_cold --samples 2 -j 2`, 2026-12-25. What is left of the supply term in sample 2 is the mismatch of the VG and CF switches' own charge, which the dummies cancel only as far as the devices match.
+
+## 4. A resistive delay, tried and not taken
+
+A delay of two resistors alone was tried in place of the inverters, to save the simulation time of sixteen devices that switch: xhigh_po of 330 kOhm into RSTO and 180 kOhm into RSTOB at tt, with the switches' own gates as the capacitance. It delays the output switches as far (their gates move by 10 % of VDD 0.3 ns after RST has fallen to 10 % at ss_cold and at ff_hot), and the offset deck of tt sample 1 ran with 42,614 time points against 43,977 for the inverters and 42,352 before the change. But the N and P gates of each switch then reach mid-supply about 1 ns apart (2.1 and 1.1 ns at ss_cold), so the two halves of each transmission gate no longer open together, which is the one difference in kind from the inverters. The same psrr run with mismatch at ss_cold read 72.78 dB (sample 2) and 77.87 dB (sample 1) against 77.3 and 89.25 dB for the inverters, and the offset bench gave -2.701 and -21.71 uV at 1.62 V, -9.465 and -15.02 uV at 1.66 V (`signoff sim mismatch/mismatch.toml psrr --corner ss_cold --samples 2 -j 2` and the offset run of section 2, 2026-12-25). The inverters stay.
+
