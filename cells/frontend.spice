@@ -121,7 +121,7 @@ XMDFN  CFN  RSTB  CFN  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as
 
 * Delay: four inverters, the first and third at l=0.5. With the clkdrv pair
 * on 150 fF, the first output gate starts to move 0.13 ns (ff, 125 C) to
-* 0.32 ns (ss, -40 C) after RST has fallen to 10% of VDD, when the VG and CF
+* 0.28 ns (ss, -40 C) after RST has fallen to 10% of VDD, when the VG and CF
 * switches are off. The buffers take over a clock later.
 XMT1N  rsd1   RST    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMT1P  rsd1   RST    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -101,6 +101,17 @@ ngspice lowers trtol from its default of 7 to 1 for the whole circuit when XSPIC
 
 The bench takes the configuration's reltol = 1e-4 with trtol 7, which costs about 0.53x of a former 150 us run by time points. All these runs shared the machine with up to eleven others, so their analysis times compare only roughly (288 to 314 s for the eight tt runs at "1e-4, trtol 7" with six runs on the machine).
 
+With the delayed output reset (doc/failures/psrr-mismatch-reset-order.md), four decks of the bench were rerun at reltol = 1e-5 with signoff's start-up file, 2026-12-25: three of run F and sample 32 of `make mismatch` (run M), the one sample of those 32 whose drift read over the limit. The offsets agree within 0.43 uV, and the drift scatters as above, by up to 1.27 uV/ms.
+
+| Deck | "1e-4, trtol 7": offset (uV), drift (uV/ms), time points | 1e-5: offset (uV), drift (uV/ms), time points |
+|---|---|---|
+| tt sample 1 (run F) | 6.98, 0.0063, 43,826 | 6.972, 0.0547, 71,779 |
+| ss_cold sample 5 (run F) | 53.16, 0.162, 44,434 | 53.59, 0.0354, 73,596 |
+| ff_hot sample 4 (run F) | -23.78, 0.192, 43,848 | -23.82, 0.0001, 70,448 |
+| ff_hot sample 32 (run M) | -13.69, 1.294, 43,775 | -13.71, 0.0199, 69,957 |
+
+At 1e-5 a run takes about 1.6x the time points and 1.4x the analysis time with eight runs on the machine.
+
 The same trtol 7 was tried on two benches at reltol = 1e-3 and not taken: the chain at tt read gain 19.9837 against 19.9859, gain_drift_pct 0.0024 against 0.0011 and idd 398.9 against 400.6 uA with 0.72x the time points, and psrr at tt read 91.18 dB against 110.9 dB.
 
 Device bypass (`.options bypass=1`) was also tried, and not taken: on a 20 us cut of the offset deck at tt sample 1, run without signoff's start-up file, it cut the analysis time to 0.59x but let the held output move by 0.05 uV inside the autozero window, where it is flat without it, and on the psrr deck at tt (560 us, reltol = 1e-3) it read 74.6 dB against 110.9 dB without it.
