@@ -88,10 +88,11 @@ The runs are listed below. The transistor runs are ngspice 45 on the sky130A mod
 | D | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit a393489. It took 2083 s (34.7 min) on 8 cores; its ngspice runs took 237.2 CPU-minutes of analysis: 84.7 in the 24 offset runs, 72.2 in the five psrr runs, 27.3 in the three chain runs, 11.8 in the window run, 16.0 in the block runs of the model's two benches and 5.5 in the planted faults. Both configurations ended SIGNOFF PASS, and the four planted faults were caught |
 | E | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit d57f552, after the output reset was delayed. It took 3050 s (50.8 min) on 8 cores; its ngspice runs took 342.7 CPU-minutes of analysis: 117.5 in the 24 offset runs, 106.7 in the five psrr runs, 39.5 in the three chain runs, 18.6 in the window run, 21.5 in the block runs of the model's two benches and 4.9 in the planted faults. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. Rerun side by side with signoff's start-up file afterwards, the offset deck of tt sample 1 took 207.7 s with 43,826 time points, and the same deck with the former frontend 188.3 s with 42,247, so the delay costs about 10 % of a transient run; the offset runs of run E took 1.25 times longer again than those of run D with that added |
 | F | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit c913cfc, which differs from d57f552 only in documents, the datasheet's template and plot script, the report script of `make model` and their tests. It took 3110 s (51.8 min) on 8 cores and 366.3 CPU-minutes of analysis (141.6 in the 24 offset runs, 104.0 in the five psrr runs); both configurations ended SIGNOFF PASS, the four planted faults were caught, and every value of signoff/bantam.toml's values.csv equals run E's |
+| G | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit c5e072b, which differs from c913cfc in documents, the pending list and one comment in cells/frontend.spice. It took 2389 s (39.8 min) on 8 cores and 264.1 CPU-minutes of analysis (89.0 in the 24 offset runs, 82.2 in the five psrr runs); both configurations ended SIGNOFF PASS, the four planted faults were caught, and every value of signoff/bantam.toml's values.csv equals run E's |
 | M | `make mismatch SIM_JOBS=5` in a fresh clone at commit 9f6a154, 2026-12-25, which runs `signoff sim mismatch/mismatch.toml offset --corner ff_hot --samples 32 -j 5` and `signoff sim mismatch/mismatch.toml psrr --corner ss_cold,ff_hot --samples 2 -j 5` (doc/mismatch.md) |
 | R | `make model SIM_JOBS=3` in a fresh clone at commit 9f6a154, 2026-12-25, which runs `signoff sim model/records.toml model_records --corner tt,ss_cold,ff_hot -j 3` (doc/model.md) |
 
-Every row of both configurations is met in run E. offset_stretch is the specification's stretch goal and gates nothing. The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The long mismatch runs of run M met the offset limit in all 32 samples at ff_hot (worst 28.72 uV) and the supply rejection at ss_cold and ff_hot (worst 77.3 dB, ss_cold sample 2), after the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md); one sample's offset drift read 1.294 uV/ms against the project's 1 uV/ms (signoff/pending, offset_drift_mismatch). The whole `.ci/run` took 50.8 minutes of wall time in run E (3050 s) and 51.8 minutes in run F (3110 s), over the 45-minute limit and the 30 minutes that CI aims at (signoff/pending, ci_time). The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md. doc/crossings.md was run on 2026-12-24, before the autozero common-mode loop's sense devices were resized and the output reset was delayed, so its cmfb and frontend figures are those of the former sizes.
+Every row of both configurations is met in run E. offset_stretch is the specification's stretch goal and gates nothing. The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The long mismatch runs of run M met the offset limit in all 32 samples at ff_hot (worst 28.72 uV) and the supply rejection at ss_cold and ff_hot (worst 77.3 dB, ss_cold sample 2), after the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md); one sample's offset drift read 1.294 uV/ms against the project's 1 uV/ms (signoff/pending, offset_drift_mismatch). The whole `.ci/run` took 39.8 minutes of wall time in run G (2389 s), under the 45-minute limit and over the 30 minutes that CI aims at (signoff/pending, ci_time); the same work took 50.8 and 51.8 minutes in runs E and F earlier that day on the same machine. The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md. doc/crossings.md was run on 2026-12-24, before the autozero common-mode loop's sense devices were resized and the output reset was delayed, so its cmfb and frontend figures are those of the former sizes.
 
 ## 3. Using the project
 
