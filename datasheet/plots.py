@@ -69,14 +69,20 @@ def read_post_log(folder, names):
     return {name: found[name] for name in names}
 
 
-def read_offsets(path, root, config_path):
-    """{corner: [(sample, |Vos|)]} of the offset row of a values.csv."""
+def read_row(path, root, config_path, row):
+    """The entries of one row of a values.csv, read against its configuration."""
     try:
-        entries = datasheet.read_values(path, datasheet.read_config(root, config_path)).get("offset", [])
+        entries = datasheet.read_values(path, datasheet.read_config(root, config_path)).get(row, [])
     except datasheet.DatasheetError as error:
         raise PlotError(str(error))
     if not entries:
-        raise PlotError(f"{path}: no offset row")
+        raise PlotError(f"{path}: no {row} row")
+    return entries
+
+
+def read_offsets(path, root, config_path):
+    """{corner: [(sample, |Vos|)]} of the offset row of a values.csv."""
+    entries = read_row(path, root, config_path, "offset")
     found = {}
     for entry in entries:
         if entry["sample"] is None:
@@ -223,10 +229,8 @@ def psrr_plot(args, axes):
     traces = read_psrr_sweep(args.psrr)
     if not args.model_run:
         raise PlotError("--model-run names the run of the model's sweep")
-    path = os.path.join(args.build, "signoff", "bantam", "spec", "values.csv")
-    entries = datasheet.read_values(path, datasheet.read_config(args.root, "signoff/bantam.toml")).get("psrr")
-    if not entries:
-        raise PlotError(f"{path}: no psrr row")
+    entries = read_row(os.path.join(args.build, "signoff", "bantam", "spec", "values.csv"), args.root,
+                       "signoff/bantam.toml", "psrr")
     transistors = {entry["corner"]: entry["value"] for entry in entries}
     # a model figure above the top means that its record held no tone
     top = 200.0
