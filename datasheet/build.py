@@ -37,6 +37,7 @@ NETLISTS = {
     "F":  "sequencer through the sky130_fd_sc_hd OpenROAD flow",
     "C":  "the core as extracted by Magic (capacitance only, fingers unmerged), "
           "with cmfb and frontend from their schematics",
+    "L":  "capacitance of the core as extracted by Magic, read from the netlist without a simulation",
 }
 
 BENCH_NETLIST = {
@@ -60,6 +61,7 @@ BENCH_NETLIST = {
     "seq_reset":      "R",
     "seq_flow":       "F",
     "core_stability": "C",
+    "coupling":       "L",
 }
 
 

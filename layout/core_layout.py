@@ -42,6 +42,8 @@ CAP_EDGE  = 480     # plate edge to channel, holds the via3 pads
 CAP_PAD   = 320     # plate edge to via3 pad centre
 CAP_STUB  = 300     # plate corner to the bottom-plate stub
 PLATE_IN  = 200     # overlap of a stub into its plate
+TWIST     = 120     # half length of a track crossover at the axis
+AXIS_COLS = 1       # trunk columns either side of the axis kept for crossovers
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8":     "nfet",
@@ -84,6 +86,10 @@ ROWS = [
 # the kit's width-dependent threshold gives both the same shift at every
 # corner. IBC mirrors use 4 um fingers, the VBN1 loads 2 um.
 FINGER = {"XMT": 4.25, "XMTN": 4, "XMB2": 2, "XML1A": 2, "XML1B": 2}
+
+# The input row's centre is its own mirror image, so its right half is drawn
+# flipped like side B. The bias row's centre holds single devices.
+FLIPPED_CENTRE = {"XM1B/2", "XM1A/2", "XM1A/dummy2"}
 
 CAPS_TOP    = ["XCH1", "XCOP", "XCOZP"]
 CAPS_BOTTOM = [f"{b}.XCM2" for b in BUFFERS]
@@ -174,6 +180,15 @@ class Part:
     def __init__(self, item, device, cell, nets):
         self.item, self.device, self.cell, self.nets = item, device, cell, nets
         self.x = self.y = 0
+        self.flip = False
+
+    def gx(self, local):
+        """Layout x of a cell x; a flipped part is the cell's mirror image."""
+        return self.x - local if self.flip else self.x + local
+
+    def span(self, local1, local2):
+        ends = (self.gx(local1), self.gx(local2))
+        return min(ends), max(ends)
 
 
 def um_text(value):
@@ -346,8 +361,10 @@ def place_x(cells, centre, left, right):
             if previous is not None:
                 x += step * spacing(cells, previous, part)
             extent = cells[part.cell].extent
-            part.x = x - (extent[0] if step > 0 else extent[2])
-            x += step * (extent[2] - extent[0])
+            part.x = 0
+            low, high = part.span(extent[0], extent[2])
+            part.x = x - (low if step > 0 else high)
+            x += step * (high - low)
             previous = part
         return x
 
@@ -379,7 +396,7 @@ class Landing:
 
     @property
     def x(self):
-        return self.part.x + (self.x1 + self.x2) // 2
+        return self.part.gx((self.x1 + self.x2) // 2)
 
 
 def landings_of(cells, row_parts, caps_top, caps_bottom):
@@ -418,8 +435,49 @@ def landings_of(cells, row_parts, caps_top, caps_bottom):
 # Trunks and tracks
 # ---------------------------------------------------------------------------
 
-def assign_trunks(landings, x_range):
-    """One metal3 column per net that spans several channel halves."""
+# Side B is routed as the mirror image of side A, so that a line shared by
+# both sides couples equally into each net of a differential pair. A net and
+# its partner on the other side get mirrored trunks and mirrored track
+# segments. A shared net gets a trunk either side of the axis and a segment
+# symmetric about it. A pair whose segments both cross the axis changes
+# tracks there (a crossover), so each net runs half its length on either
+# track.
+
+def net_partners(parts, rows):
+    """Net on side B of every net on side A, and back, from the mirrored devices."""
+    partner = {}
+    items = [i for _, _, _, side in rows for i in side] + CAPS_TOP + CAPS_BOTTOM
+    for item in items:
+        nets, mirrored = parts[item].nets, parts[mirror(item)].nets
+        for key, net in nets.items():
+            for one, other in ((net, mirrored[key]), (mirrored[key], net)):
+                if partner.setdefault(one, other) != other:
+                    sys.exit(f"core_layout: {one} mirrors to both {partner[one]} and {other}")
+    return partner
+
+
+def keepouts(parts, cells, partner):
+    """Row centres as (x1, x2, row slot, nets that may cross), None for shared nets only."""
+    zones = []
+    for row, (_, _, centre, _) in enumerate(ROWS):
+        if not centre:
+            continue
+        drawn = [parts[i] for i in centre]
+        ends = [p.span(*cells[p.cell].extent[0::2]) for p in drawn]
+        if FLIPPED_CENTRE & set(centre):
+            # A B B A maps onto itself, so a trunk over it would couple to
+            # one input only. Only the pair's own nets cross it.
+            nets = {net for p in drawn for net in p.nets.values()}
+        else:
+            # single devices: a side net and its partner would cross
+            # different devices, so only shared nets cross
+            nets = None
+        zones.append((min(e[0] for e in ends), max(e[1] for e in ends), 3 + 3 * row, nets))
+    return zones
+
+
+def assign_trunks(landings, x_range, partner, zones):
+    """Metal3 columns of every net that spans several channel halves."""
     slots, xs = {}, {}
     for landing in landings:
         slots.setdefault(landing.net, set()).add(landing.slot)
@@ -431,55 +489,145 @@ def assign_trunks(landings, x_range):
             span = sorted((landing.slot, cap_slot))
             half = TRUNK_W // 2 if landing.layer == "m3" else VIA3_PAD // 2
             taken.append((landing.x - half, landing.x + half, span[0], span[1], landing.net))
+
+    def clash(x, net, lo, hi):
+        for x1, x2, row, nets in zones:
+            allowed = net in nets if nets is not None else partner.get(net, net) == net
+            if (lo < row < hi and not allowed
+                    and x1 - M3_SPACE < x + TRUNK_W // 2 and x - TRUNK_W // 2 < x2 + M3_SPACE):
+                return True
+        # a trunk may merge with its own net's stub, never run beside it
+        return any((t[4], t[0]) != (net, x - TRUNK_W // 2)
+                   and x - TRUNK_W // 2 - M3_SPACE < t[1]
+                   and t[0] < x + TRUNK_W // 2 + M3_SPACE
+                   and lo <= t[3] + 1 and t[2] <= hi + 1 for t in taken)
+
     trunks = {}
     needing = [n for n in slots if len(slots[n]) > 1]
     needing.sort(key=lambda n: (-(max(slots[n]) - min(slots[n])), n))
     low, high = x_range
     for net in needing:
-        lo, hi = min(slots[net]), max(slots[net])
-        want = sorted(xs[net])[len(xs[net]) // 2]
-        columns = range(low // TRUNK_P, high // TRUNK_P + 1)
+        if net in trunks:
+            continue
+        other = partner.get(net, net)
+        if other not in slots:
+            other = None
+        spanned = slots[net] | (slots[other] if other else set())
+        lo, hi = min(spanned), max(spanned)
+        if other == net:
+            want = sorted(abs(x) for x in xs[net])[len(xs[net]) // 2]
+        else:
+            want = sorted(xs[net])[len(xs[net]) // 2]
+        columns = [c for c in range(low // TRUNK_P, high // TRUNK_P + 1) if abs(c) > AXIS_COLS]
+        if other == net:
+            columns = [c for c in columns if c > 0]
         for column in sorted(columns, key=lambda c: (abs(c * TRUNK_P - want), c)):
             x = column * TRUNK_P
-            # a trunk may merge with its own net's stub, never run beside it
-            clash = any((t[4], t[0]) != (net, x - TRUNK_W // 2)
-                        and x - TRUNK_W // 2 - M3_SPACE < t[1]
-                        and t[0] < x + TRUNK_W // 2 + M3_SPACE
-                        and lo <= t[3] + 1 and t[2] <= hi + 1 for t in taken)
-            if not clash:
-                trunks[net] = (x, lo, hi)
-                taken.append((x - TRUNK_W // 2, x + TRUNK_W // 2, lo, hi, net))
-                break
+            if other == net:
+                wanted = {net: [-x, x]}
+            elif other:
+                wanted = {net: [x], other: [-x]}
+            else:
+                wanted = {net: [x]}
+            if any(clash(place, owner, lo, hi) for owner, places in wanted.items() for place in places):
+                continue
+            for owner, places in wanted.items():
+                trunks[owner] = [(place, lo, hi) for place in places]
+                taken.extend((place - TRUNK_W // 2, place + TRUNK_W // 2, lo, hi, owner)
+                             for place in places)
+            break
         else:
             sys.exit(f"core_layout: no metal3 column for {net}")
     return trunks
 
 
-def assign_tracks(landings, trunks, extra):
-    """Left-edge packing of metal2 segments in each channel half."""
+def assign_tracks(landings, trunks, extra, partner):
+    """Mirror-symmetric left-edge packing of metal2 segments in each channel half.
+
+    Returns the segments as lists of (track, x1, x2) pieces and the
+    crossovers as (slot, track, net on metal3 across, net on metal2).
+    """
     spans = {}
     for landing in landings:
         spans.setdefault((landing.slot, landing.net), []).append(landing.x)
     for (slot, net), x in extra:
         spans.setdefault((slot, net), []).append(x)
     for (slot, net), xs in spans.items():
-        if net in trunks:
-            xs.append(trunks[net][0])
-    segments = {}
-    for slot in sorted({s for s, _ in spans}):
-        items = sorted((min(xs) - SEG_END, max(xs) + SEG_END, net)
-                       for (s, net), xs in spans.items() if s == slot)
-        ends = []
-        for x1, x2, net in items:
-            for track, end in enumerate(ends):
-                if end + SEG_SPACE <= x1:
-                    break
+        xs.extend(x for x, _, _ in trunks.get(net, ()))
+
+    extents = {}
+    for (slot, net), xs in spans.items():
+        other = partner.get(net, net)
+        if other == net or (slot, other) not in spans:
+            reach = max(abs(x) for x in xs) + SEG_END
+            extents[(slot, net)] = (-reach, reach)
+        else:
+            both = xs + [-x for x in spans[(slot, other)]]
+            extents[(slot, net)] = (min(both) - SEG_END, max(both) + SEG_END)
+
+    # cap stubs on metal3 keep crossovers out of their channel half
+    stubs = {}
+    for landing in landings:
+        if landing.layer != "m1":
+            stubs.setdefault(landing.slot, []).append(landing.x)
+
+    segments, crossovers = {}, []
+    for slot in sorted({s for s, _ in extents}):
+        units = []
+        for (s, net), (x1, x2) in extents.items():
+            if s != slot:
+                continue
+            other = partner.get(net, net)
+            if other == net or (slot, other) not in extents:
+                units.append((x1, "single", net, None))
+            elif x2 <= -(SEG_SPACE // 2):
+                units.append((x1, "pair", net, other))
+            elif x1 < SEG_SPACE // 2 and net < other:
+                units.append((min(x1, -x2), "cross", net, other))
+        occupied, crossed = {}, []
+
+        def free(track, x1, x2):
+            return all(x2 + SEG_SPACE <= a or b + SEG_SPACE <= x1
+                       for a, b in occupied.get(track, []))
+
+        for x1, kind, net, other in sorted(units):
+            a1, a2 = extents[(slot, net)]
+            track = 0
+            if kind == "single":
+                while not free(track, a1, a2):
+                    track += 1
+                occupied.setdefault(track, []).append((a1, a2))
+                segments[(slot, net)] = [(track, a1, a2)]
+            elif kind == "pair":
+                while not (free(track, a1, a2) and free(track, -a2, -a1)):
+                    track += 1
+                occupied.setdefault(track, []).extend([(a1, a2), (-a2, -a1)])
+                segments[(slot, net)] = [(track, a1, a2)]
+                segments[(slot, other)] = [(track, -a2, -a1)]
             else:
-                track = len(ends)
-                ends.append(None)
-            ends[track] = x2
-            segments[(slot, net)] = (track, x1, x2)
-    return segments
+                if any(abs(x) < TWIST + TRUNK_END + M3_SPACE + VIA3_PAD for x in stubs.get(slot, ())):
+                    sys.exit(f"core_layout: {net} and {other} cross a capacitor stub at the axis")
+                reach = max(-a1, a2)
+                while not (free(track, -reach, reach) and free(track + 1, -reach, reach)
+                           and all(abs(track - t) >= 3 for t in crossed)):
+                    track += 1
+                for t in (track, track + 1):
+                    occupied.setdefault(t, []).append((-reach, reach))
+                crossed.append(track)
+                segments[(slot, net)] = [(track, a1, -TWIST + SEG_END),
+                                         (track + 1, TWIST - SEG_END, a2)]
+                segments[(slot, other)] = [(track + 1, -a2, TRACK_W // 2),
+                                           (track, -TRACK_W // 2, -a1)]
+                crossovers.append((slot, track, net, other))
+    return segments, crossovers
+
+
+def track_at(segments, slot, net, x):
+    """Track of a net's segment under a via at x."""
+    for track, x1, x2 in segments[(slot, net)]:
+        if x1 + SEG_END <= x <= x2 - SEG_END:
+            return track
+    sys.exit(f"core_layout: {net} has no track under x = {x / UNIT:.2f} um in slot {slot}")
 
 
 # ---------------------------------------------------------------------------
@@ -488,8 +636,9 @@ def assign_tracks(landings, trunks, extra):
 
 def place_y(cells, row_parts, caps_top, caps_bottom, segments):
     tracks = {}
-    for (slot, _), (track, _, _) in segments.items():
-        tracks[slot] = max(tracks.get(slot, 0), track + 1)
+    for (slot, _), pieces in segments.items():
+        for track, _, _ in pieces:
+            tracks[slot] = max(tracks.get(slot, 0), track + 1)
     height = lambda p: cells[p.cell].extent[3] - cells[p.cell].extent[1]
 
     track_y = {}
@@ -529,9 +678,9 @@ class Drawing:
         self.add(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
 
 
-def draw(cells, parts, landings, trunks, segments, track_y, drawing):
-    def ty(slot, net):
-        return track_y[(slot, segments[(slot, net)][0])]
+def draw(cells, parts, landings, trunks, segments, crossovers, track_y, drawing):
+    def ty(slot, net, x):
+        return track_y[(slot, track_at(segments, slot, net, x))]
 
     # gate bars joining the fingers
     for part in parts:
@@ -539,13 +688,14 @@ def draw(cells, parts, landings, trunks, segments, track_y, drawing):
         if cell.kind == "cap":
             continue
         gates = cell.gates
-        drawing.add("metal1", part.x + gates[0][0], part.y + gates[0][1],
-                    part.x + gates[-1][2], part.y + gates[-1][3])
+        x1, x2 = part.span(gates[0][0], gates[-1][2])
+        drawing.add("metal1", x1, part.y + gates[0][1], x2, part.y + gates[-1][3])
 
     # stubs from the pins to their tracks
     for landing in landings:
-        part, y = landing.part, ty(landing.slot, landing.net)
-        x1, x2, x = part.x + landing.x1, part.x + landing.x2, landing.x
+        part, x = landing.part, landing.x
+        y = ty(landing.slot, landing.net, x)
+        x1, x2 = part.span(landing.x1, landing.x2)
         start = part.y + landing.start
         if landing.layer == "m1":
             reach = y + VIA1_PAD if landing.upward else y - VIA1_PAD
@@ -568,23 +718,39 @@ def draw(cells, parts, landings, trunks, segments, track_y, drawing):
         drawing.square("via2", x, y, VIA2)
 
     # trunks
-    for net, (x, low, high) in trunks.items():
-        ys = [ty(slot, net) for slot in range(low, high + 1) if (slot, net) in segments]
-        drawing.add("metal3", x - TRUNK_W // 2, min(ys) - TRUNK_END,
-                    x + TRUNK_W // 2, max(ys) + TRUNK_END)
-        for y in ys:
-            drawing.square("via2", x, y, VIA2)
+    for net, columns in trunks.items():
+        for x, low, high in columns:
+            ys = [ty(slot, net, x) for slot in range(low, high + 1) if (slot, net) in segments]
+            drawing.add("metal3", x - TRUNK_W // 2, min(ys) - TRUNK_END,
+                        x + TRUNK_W // 2, max(ys) + TRUNK_END)
+            for y in ys:
+                drawing.square("via2", x, y, VIA2)
 
     # tracks
-    for (slot, net), (track, x1, x2) in segments.items():
-        y = track_y[(slot, track)]
-        drawing.add("metal2", x1, y - TRACK_W // 2, x2, y + TRACK_W // 2)
+    for (slot, net), pieces in segments.items():
+        for track, x1, x2 in pieces:
+            y = track_y[(slot, track)]
+            drawing.add("metal2", x1, y - TRACK_W // 2, x2, y + TRACK_W // 2)
+
+    # crossovers: one net climbs to metal3 from the lower track on the left
+    # to the upper track on the right, the other steps down on metal2 at the
+    # axis
+    for slot, track, _, _ in crossovers:
+        low, high = track_y[(slot, track)], track_y[(slot, track + 1)]
+        drawing.square("via2", -TWIST, low, VIA2)
+        drawing.add("metal3", -TWIST - TRUNK_END, low - TRUNK_W // 2,
+                    TWIST + TRUNK_W // 2, low + TRUNK_W // 2)
+        drawing.add("metal3", TWIST - TRUNK_W // 2, low - TRUNK_W // 2,
+                    TWIST + TRUNK_W // 2, high + TRUNK_END)
+        drawing.square("via2", TWIST, high, VIA2)
+        drawing.add("metal2", -TRACK_W // 2, low - TRACK_W // 2, TRACK_W // 2, high + TRACK_W // 2)
 
 
 def top_script(parts, drawing, labels, ports, gds, drc):
     lines = ["snap internal", "load core -silent"]
     for part in parts:
-        lines.append(f"getcell {part.cell} child 0 0 parent {part.x} {part.y}")
+        flip = " h" if part.flip else ""
+        lines.append(f"getcell {part.cell}{flip} child 0 0 parent {part.x} {part.y}")
     order = {"metal1": 0, "metal2": 1, "metal3": 2, "metal4": 3, "via1": 4, "via2": 5, "via3": 6}
     for layer, x1, y1, x2, y2 in sorted(drawing.rects, key=lambda r: order[r[0]]):
         lines.append(f"box values {x1} {y1} {x2} {y2}")
@@ -629,7 +795,14 @@ def main(argv=None):
     cells = {name: Cell(name, model, params, read_mag(os.path.join(folder, name + ".mag")))
              for name, (model, params) in plan.items()}
 
-    # rows
+    # rows, side B and the right half of the input pair drawn mirrored
+    for item in FLIPPED_CENTRE:
+        parts[item].flip = True
+    for _, _, _, side in ROWS:
+        for item in side:
+            parts[mirror(item)].flip = True
+    for item in CAPS_TOP + CAPS_BOTTOM:
+        parts[mirror(item)].flip = True
     row_parts = []
     for _, _, centre, side in ROWS:
         centre = [parts[i] for i in centre]
@@ -642,26 +815,28 @@ def main(argv=None):
     place_x(cells, [], caps_top[:len(CAPS_TOP)], caps_top[len(CAPS_TOP):])
     place_x(cells, [], caps_bottom[:len(CAPS_BOTTOM)], caps_bottom[len(CAPS_BOTTOM):])
     every = [p for row in row_parts for p in row] + caps_top + caps_bottom
-    x_low = min(p.x + cells[p.cell].extent[0] for p in every)
-    x_high = max(p.x + cells[p.cell].extent[2] for p in every)
+    x_low = min(p.span(*cells[p.cell].extent[0::2])[0] for p in every)
+    x_high = max(p.span(*cells[p.cell].extent[0::2])[1] for p in every)
 
-    # routing
+    # routing; ports that reach no device get a piece of track at the axis
+    # among the switch gates, beside lines of their own kind
     landings = landings_of(cells, row_parts, caps_top, caps_bottom)
-    trunks = assign_trunks(landings, (x_low, x_high))
+    partner = net_partners(parts, ROWS)
+    trunks = assign_trunks(landings, (x_low, x_high), partner, keepouts(parts, cells, partner))
     used = {landing.net for landing in landings}
-    idle = [p for p in ports if p not in used]
-    rows_low = min(p.x + cells[p.cell].extent[0] for row in row_parts for p in row)
-    extra = [((1, net), rows_low + 400 * k) for k, net in enumerate(idle)]
-    segments = assign_tracks(landings, trunks, extra)
+    switch_gates = 4 + 3 * [name for name, _, _, _ in ROWS].index("switch")
+    extra = [((switch_gates, net), 0) for net in ports if net not in used]
+    segments, crossovers = assign_tracks(landings, trunks, extra, partner)
     track_y = place_y(cells, row_parts, caps_top, caps_bottom, segments)
     drawing = Drawing()
-    draw(cells, every, landings, trunks, segments, track_y, drawing)
+    draw(cells, every, landings, trunks, segments, crossovers, track_y, drawing)
 
     # labels on the lowest segment of every net of the core's own
     labels = []
-    for (slot, net), (track, x1, x2) in sorted(segments.items()):
+    for (slot, net), pieces in sorted(segments.items()):
         if "." in net or net in dict(labels):
             continue
+        track, x1, x2 = min(pieces, key=lambda piece: piece[1])
         y = track_y[(slot, track)]
         labels.append((net, (x1, y - TRACK_W // 2, x1 + 2 * SEG_END, y + TRACK_W // 2)))
     missing = [p for p in ports if p not in dict(labels)]
@@ -679,7 +854,8 @@ def main(argv=None):
             print("".join(l for l in handle if l.startswith(("magic drc", "  "))), end="")
     y_low = min(p.y + cells[p.cell].extent[1] for p in every)
     y_high = max(p.y + cells[p.cell].extent[3] for p in every)
-    print(f"core_layout: {len(every)} instances, {len(trunks)} trunks, "
+    columns = sum(len(c) for c in trunks.values())
+    print(f"core_layout: {len(every)} instances, {columns} trunks, {len(crossovers)} crossovers, "
           f"{(x_high - x_low) / UNIT:.1f} x {(y_high - y_low) / UNIT:.1f} um, "
           f"wrote {os.path.relpath(gds, ROOT)}")
 

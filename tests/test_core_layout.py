@@ -86,3 +86,91 @@ def test_mirror_pairs_side_a_with_side_b():
     assert core_layout.mirror("XMC1D") == "XMC1C"
     with pytest.raises(KeyError):
         core_layout.mirror("XMB0")
+
+
+# ---------------------------------------------------------------------------
+# Mirrored routing
+# ---------------------------------------------------------------------------
+
+def landing(net, x, slot=5):
+    part = core_layout.Part("X", None, None, {})
+    part.x = x
+    return core_layout.Landing(net, slot, part, 0, 0, "m1", 0, True)
+
+
+def test_side_nets_mirror_each_other():
+    plan, parts = core_layout.plan_parts(devices_of(CORE), core_layout.ROWS)
+    partner = core_layout.net_partners(parts, core_layout.ROWS)
+    assert partner["INA"] == "INB" and partner["INB"] == "INA"
+    assert partner["AMPP"] == "AMPN"
+    assert partner["XO1A.PG"] == "XO1B.PG"
+    assert partner["E1"] == "E1"
+    assert partner.get("P1", "P1") == "P1"
+
+
+def test_flipped_part_is_the_mirror_image():
+    part = core_layout.Part("X", None, None, {})
+    part.x = 1000
+    assert part.gx(40) == 1040
+    part.flip = True
+    assert part.gx(40) == 960
+    assert part.span(-100, 300) == (700, 1100)
+
+
+def test_pair_on_one_side_shares_a_track_with_its_mirror():
+    partner = {"A": "B", "B": "A"}
+    segments, crossovers = core_layout.assign_tracks(
+        [landing("A", -2000), landing("A", -800), landing("B", 900), landing("B", 2000)],
+        {}, [], partner)
+    end = core_layout.SEG_END
+    assert segments[(5, "A")] == [(0, -2000 - end, -800 + end)]
+    assert segments[(5, "B")] == [(0, 800 - end, 2000 + end)]
+    assert crossovers == []
+
+
+def test_shared_net_is_drawn_symmetric_about_the_axis():
+    segments, _ = core_layout.assign_tracks(
+        [landing("E1", -300), landing("E1", 900)], {}, [], {})
+    end = core_layout.SEG_END
+    assert segments[(5, "E1")] == [(0, -900 - end, 900 + end)]
+
+
+def test_pair_across_the_axis_changes_tracks_there():
+    partner = {"A": "B", "B": "A"}
+    segments, crossovers = core_layout.assign_tracks(
+        [landing("A", -2000), landing("A", 600), landing("B", -600), landing("B", 2000)],
+        {}, [], partner)
+    assert crossovers == [(5, 0, "A", "B")]
+    a_left, a_right = segments[(5, "A")]
+    b_left, b_right = segments[(5, "B")]
+    # each net on the lower track left of the axis and the upper one right
+    # of it, or the other way round, and each track mirror-symmetric
+    assert (a_left[0], a_right[0]) == (0, 1)
+    assert (b_left[0], b_right[0]) == (1, 0)
+    assert a_left[1] == -b_right[2] and b_left[1] == -a_right[2]
+    assert core_layout.track_at(segments, 5, "A", 600) == 1
+    assert core_layout.track_at(segments, 5, "B", -600) == 1
+
+
+def test_crossing_net_landing_at_the_axis_fails():
+    partner = {"A": "B", "B": "A"}
+    segments, _ = core_layout.assign_tracks(
+        [landing("A", -2000), landing("A", 40), landing("B", -40), landing("B", 2000)],
+        {}, [], partner)
+    with pytest.raises(SystemExit, match="A has no track"):
+        core_layout.track_at(segments, 5, "A", 40)
+
+
+def test_trunks_are_mirrored_and_keep_out_of_a_centre():
+    partner = {"A": "B", "B": "A"}
+    landings = [landing("A", -3000, 2), landing("A", -3000, 8),
+                landing("B", 3000, 2), landing("B", 3000, 8),
+                landing("E1", -1000, 2), landing("E1", 1000, 8)]
+    # a centre between -2000 and 2000 in the row of slot 6 that E1 may not cross
+    zones = [(-2000, 2000, 6, {"A", "B"})]
+    trunks = core_layout.assign_trunks(landings, (-10000, 10000), partner, zones)
+    (a,), (b,) = trunks["A"], trunks["B"]
+    assert a[0] == -b[0] and a[1:] == b[1:] == (2, 8)
+    shared = sorted(x for x, _, _ in trunks["E1"])
+    assert shared[0] == -shared[1]
+    assert shared[1] - core_layout.TRUNK_W // 2 >= 2000 + core_layout.M3_SPACE

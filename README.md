@@ -157,7 +157,7 @@ The files are laid out as below.
 | flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC and timing scripts, and the flow bench (flow/seq_flow.py) |
 | datasheet/ | the datasheet's template, its generator and the plot script |
 | benches/ | ngspice benches, their shared fixture, measure.py, which turns their waveforms into figures, runstats.py, which lists the runs' time points and CPU time, and seq.py, which runs the sequencer's Icarus benches |
-| layout/ | the core's layout script (make layout), the finger merge of its extraction (make extract) and the picture script (make layout-png) |
+| layout/ | the core's layout script (make layout), the finger merge of its extraction (make extract), the phase lines' coupling balance of the extraction (coupling.py) and the picture script (make layout-png) |
 | signoff/ | configurations of the amplifier and of the drawn core, the copy of the locked limits, and the pending list |
 | sizing/ | device tables and key sizes (make tables, make size) |
 | crossings/ | configuration and report of the crossings run |

@@ -92,7 +92,7 @@ The project keeps the rows below for the failing cases of the design review (doc
 
 ### 4.4 Drawn core
 
-The drawn core has its own configuration, signoff/core.toml, whose row is the phase margin of the PH1 differential loop of the core alone.
+The drawn core has its own configuration, signoff/core.toml. Its rows are the phase margin of the PH1 differential loop of the core alone and the largest difference between a phase line's extracted coupling to the two nets of a differential pair.
 
 {{rows:core:own}}
 
@@ -206,7 +206,7 @@ The input common mode must therefore stay at least 0.2 V below VDD for the gain 
 
 ## 9. Core layout
 
-The switched op-amp core, with CHP1, CHP2, its six class-AB buffers and its twelve MIM capacitors, is drawn by layout/core_layout.py in Magic with the kit's own device generators. Side A of the op-amp is placed left of the vertical axis and side B right of it, as mirror images. The input pair is split into four units placed as A B B A in one shared well, with a dummy unit at each end, so both devices have the same centroid. CHP1 and CHP2 stand in matched pairs directly above the input pair, and the hold capacitors sit next to the axis. The floorplan, the wiring and the extracted net capacitances are described in doc/layout.md.
+The switched op-amp core, with CHP1, CHP2, its six class-AB buffers and its twelve MIM capacitors, is drawn by layout/core_layout.py in Magic with the kit's own device generators. Side A of the op-amp is placed left of the vertical axis and side B right of it, as its mirror image in devices and in wiring, so that every phase line couples equally into both nets of each differential pair. The input pair is split into four units placed as A B B A in one shared well, with a dummy unit at each end, so both devices have the same centroid. CHP1 and CHP2 stand in matched pairs directly above the input pair, and the hold capacitors sit next to the axis. The floorplan, the wiring and the extracted net capacitances are described in doc/layout.md.
 
 The core covers {{figure_of_run:core:core.area_um2}} um² and carries {{figure_of_run:core:core.wiring_fF}} fF of extracted wiring capacitance in run {{run}}. The checks of signoff/core.toml in that run are listed below.
 

@@ -6,7 +6,7 @@ The switched op-amp `core` of cells/core.spice, with CHP1, CHP2, its six class-A
 
 ## 1. Floorplan
 
-The core is 219.2 x 169.9 um (37,244 um²), as drawn from cells/core.spice on 2026-12-24. Side A of the op-amp is placed left of the vertical axis and side B right of it, as mirror images. Device rows are stacked from the bottom as listed below, with the buffer Miller capacitors below them and the large capacitors above.
+The core is 219.2 x 178.4 um (39,107 um²), as drawn from cells/core.spice on 2026-12-25. Side A of the op-amp is placed left of the vertical axis and side B right of it. Side B's devices and capacitors are flipped, so side B is the mirror image of side A down to the contacts. Device rows are stacked from the bottom as listed below, with the buffer Miller capacitors below them and the large capacitors above.
 
 | Place | Contents |
 |---|---|
@@ -21,9 +21,13 @@ The core is 219.2 x 169.9 um (37,244 um²), as drawn from cells/core.spice on 20
 
 Every transistor is a generated cell with its own guard ring. Rows are packed from the generated cells' extents. Wells of the same net abut, and wells of different nets keep 1.4 um apart. Devices wider than the row's finger limit (10 um in the buffer and input rows, 5 um elsewhere) are folded into fingers. A mirror is folded into fingers of its reference's width instead (FINGER in the script): 4 um for the devices on IBC (4.25 um for the 102 um tail XMT) and 2 um for the first-stage loads XML1A and XML1B and their diode XMB2, because the kit's threshold shift at a corner depends on the drawn finger width (doc/failures/core-layout-mirror-fingers.md). The tails XMT and XMTN are drawn as two parallel halves, one on each side.
 
-Nets run on tracks that the script assigns. Each source, drain and body strip drops on metal1 into the channel below its row, and each gate rises on metal1 into the channel above. A channel holds metal2 tracks, packed left-edge first, in two halves that take stubs from one side only, so stubs never cross. A net that spans several channels gets one metal3 trunk in a free column near the middle of its pins. Capacitor plates reach the nearest channel on metal3 (bottom plate) or through metal4 and a via3 (top plate).
+Nets run on tracks that the script assigns. Each source, drain and body strip drops on metal1 into the channel below its row, and each gate rises on metal1 into the channel above. A channel holds metal2 tracks in two halves that take stubs from one side only, so stubs never cross. A net that spans several channels gets metal3 trunks. Capacitor plates reach the nearest channel on metal3 (bottom plate) or through metal4 and a via3 (top plate).
 
-Every port of `core` is labelled on its metal2 track in the top cell, and so are the internal nets of the core's own (for example TAIL, HP and HN), so that benches can probe them. P1B, P2B, AZSB and RSTB reach no device in the schematic and are labelled on short metal2 pieces at the left of the device rows.
+The routing is mirrored as well as the devices, so that a phase line couples equally into both nets of a differential pair (section 2). Each net of side A has a mirror net on side B, found from the mirrored devices (INA and INB, AMPP and AMPN, XO1A.PG and XO1B.PG). The two get trunks in mirrored columns and track segments that are mirror images on one track. A net shared by both sides (the phase lines, supplies and bias lines) gets a trunk in each of two mirrored columns and a segment symmetric about the axis. The tracks are packed left edge first, one mirrored pair or symmetric segment at a time. Where both nets of a pair cross the axis in one channel half (VGP and VGN, CFP and CFN, INA and INB, N1A and N1B, AMPP and AMPN), they take two adjacent tracks and change over at the axis: one climbs to metal3 and the other steps across on metal2, so each runs half its length on either track. The three trunk columns at the axis are kept free for these crossovers.
+
+Two row centres are not mirror images net for net. The input pair's A B B A row maps onto itself, so a trunk over it would lie over units of one input only, and only the pair's own nets cross it. The bias row's centre holds single devices, so a pair's two trunks would lie over different devices there, and only shared nets cross it.
+
+Every port of `core` is labelled on its metal2 track in the top cell, and so are the internal nets of the core's own (for example TAIL, HP and HN), so that benches can probe them. P1B, P2B, AZSB and RSTB reach no device in the schematic and are labelled on short metal2 pieces at the axis, among the switch gates' tracks.
 
 ## 2. Matching
 
@@ -31,16 +35,20 @@ The input pair is split into four equal units of two 10 um fingers (l = 1 um), p
 
 Paired devices are mirrored about the axis, including the CHP1 and CHP2 switches, which stand in matched pairs (XMC1A with XMC1B, XMC1D with XMC1C, XMC2A with XMC2B, XMC2D with XMC2C) directly above the input pair. The hold capacitors and the outer Miller capacitors are placed symmetrically, with the two hold capacitors next to the axis.
 
-The extracted wiring capacitance of each pair of side nets is balanced within 2.4 fF. The wire loads that cells/core.spice carried before the core was drawn are compared with the layout below (capacitance of each net to all others in `signoff extract signoff/core.toml core`, 2026-12-24, with the mirror fingers redrawn).
+Each phase line (P1, P2, E1, E2, AZ, AZS, RST and their complements) swings rail to rail at every edge, and any difference between its coupling to the two nets of a pair puts a differential charge on that pair. layout/coupling.py reads the extracted netlist and gives, for every phase line and every pair of mirror nets, the capacitance to each side. The largest difference is 6.9 aF, between AZ and VGP/VGN, and AZ switches only at the autozero windows. The lines that switch in every chop period (P1, P2, E1, E2, RST and their complements) are within 1.7 aF on every pair. The row core_coupling of signoff/core.toml holds the largest difference to 10 aF, which on a line swinging 1.98 V is 20 aC, or 1 uV at the input across the 20 pF input capacitor. Before the routing was mirrored, the largest difference was 3.4 fF and the layout alone gave -10.6 uV of input offset at tt (doc/failures/core-layout-clock-coupling.md).
+
+Nets that do not switch keep small differences where the floorplan itself is not a mirror image. TAIL couples 17.7 fF into N1B and 16.9 fF into N1A through the A B B A units, and VSS couples 1059 and 969 aF into VGN and VGP.
+
+The wire loads that cells/core.spice carried before the core was drawn are compared with the layout below (capacitance of each net to all others in `signoff extract signoff/core.toml core`, 2026-12-25).
 
 | Net | Estimated before drawing | Extracted, side A | Extracted, side B |
 |---|---|---|---|
-| INA, INB | 20 fF | 32.2 fF | 29.8 fF |
-| N1A, N1B | 20 fF | 67.5 fF | 66.4 fF |
-| GPA, GPB | 30 fF | 34.5 fF | 34.7 fF |
-| GNA, GNB | 30 fF | 26.2 fF | 25.7 fF |
-| HP, HN | 10 fF | 96.1 fF | 96.5 fF |
-| CMG | 20 fF | 29.6 fF | |
+| INA, INB | 20 fF | 29.2 fF | 28.8 fF |
+| N1A, N1B | 20 fF | 74.6 fF | 75.2 fF |
+| GPA, GPB | 30 fF | 39.7 fF | 39.7 fF |
+| GNA, GNB | 30 fF | 33.6 fF | 33.6 fF |
+| HP, HN | 10 fF | 97.8 fF | 97.8 fF |
+| CMG | 20 fF | 31.9 fF | |
 
 Note that about 90 fF of HP and HN is the metal4 top plate over the metal3 bottom plate inside XCH1 and XCH2 (0.093 fF/um²), which Magic extracts as wiring beside the MIM device itself. Every MIM of the core carries the same addition of about 4.5 %.
 
