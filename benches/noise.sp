@@ -7,6 +7,11 @@ bantam-chop noise: input noise estimate from .noise and the reset kT/C
 * the PH1 chop configuration, folded by the 400 kHz sampling, plus the
 * virtual-ground reset kT/C taken from the capacitance at VGP.
 
+* The three networks share one operating point. At ss_cold Newton needed
+* more than its default 100 iterations for it once gmin and source stepping
+* had given up, so it gets 500.
+.options itl1=500
+
 * ---------------------------------------------------------------------------
 * Supply, bias and static phases
 * ---------------------------------------------------------------------------
