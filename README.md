@@ -24,27 +24,27 @@ The signal path runs from the shunt pins through the input network and the switc
 
 ## 2. Results
 
-The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run E. The source column says what was simulated: X is the transistor netlist with the core as extracted from its layout (capacitance only, fingers merged) and every other block from its schematic; M is the real-number model with its parameters taken from block runs on X at the same corner; R is the sequencer's RTL in Icarus; F is the sequencer's routed netlist through OpenROAD-flow-scripts with the sky130_fd_sc_hd library. The worst column gives the corner or sample that is furthest from the limit.
+The table below holds every row of signoff/bantam.toml: the locked rows of the specification first, then the rows of the project's own from the design review (doc/design_review.rst). Every figure comes from run I. The source column says what was simulated: X is the transistor netlist with the core as extracted from its layout (capacitance only, fingers merged) and every other block from its schematic; M is the real-number model with its parameters taken from block runs on X at the same corner; R is the sequencer's RTL in Icarus; F is the sequencer's routed netlist through OpenROAD-flow-scripts with the sky130_fd_sc_hd library. The worst column gives the corner or sample that is furthest from the limit.
 
 | Row | Limit | Source | Typical (tt) | Worst | Met |
 |---|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V, tt | X | 19.9887 |  | yes |
-| function | 19.8 to 20.2 V/V | X | 19.9887 | 19.9661 (ss_cold) | yes |
-| gain | 19.8 to 20.2 V/V | X | 19.9858 | 19.9626 (ss_cold) | yes |
-| offset | at most 100 uV, 8 samples | X | 15.14 (sample 4) | 53.16 (ss_cold sample 5) | yes |
-| noise | at most 120 nV/rtHz | X, estimate from .noise and the folded kT/C | 96.08 | 117.8 (ff_hot) | yes |
-| psrr | at least 70 dB | X | 111.5 | 102.9 (ss_cold) | yes |
-| pm_az | at least 50 deg | X | 81.64 | 81.64 (tt) | yes |
-| pm_chop | at least 50 deg | X | 102.6 | 97.72 (ff_hot) | yes |
-| settle | at most 5 us | X | 0.9973 | 1.002 (ss_cold) | yes |
-| idd | at most 500 uA, tt | X | 400.6 |  | yes |
-| dr | at least 68 dB | M | 72.86 | 71.09 (ff_hot) | yes |
-| offset_stretch | at most 30 uV, 8 samples | X | 15.14 (sample 4) | 53.16 (ss_cold sample 5) | no (stretch) |
-| psrr_stretch | at least 80 dB | X | 111.5 | 102.9 (ss_cold) | yes |
-| pm_cmfb | at least 50 deg | X | 65.07 | 62.73 (ss_cold) | yes |
+| function_tt | 19.8 to 20.2 V/V, tt | X | 19.9888 |  | yes |
+| function | 19.8 to 20.2 V/V | X | 19.9888 | 19.9666 (ss_cold) | yes |
+| gain | 19.8 to 20.2 V/V | X | 19.9864 | 19.9625 (ss_cold) | yes |
+| offset | at most 100 uV, 8 samples | X | 17.23 (sample 1) | 64.34 (ss_cold sample 5) | yes |
+| noise | at most 120 nV/rtHz | X, estimate from .noise and the folded kT/C | 95.92 | 117.7 (ff_hot) | yes |
+| psrr | at least 70 dB | X | 119.4 | 108.9 (ss_cold) | yes |
+| pm_az | at least 50 deg | X | 81.6 | 81.6 (tt) | yes |
+| pm_chop | at least 50 deg | X | 102.5 | 97.69 (ff_hot) | yes |
+| settle | at most 5 us | X | 0.9979 | 1.004 (ss_cold) | yes |
+| idd | at most 500 uA, tt | X | 402.4 |  | yes |
+| dr | at least 68 dB | M | 72.88 | 71.1 (ff_hot) | yes |
+| offset_stretch | at most 30 uV, 8 samples | X | 17.23 (sample 1) | 64.34 (ss_cold sample 5) | no (stretch) |
+| psrr_stretch | at least 80 dB | X | 119.4 | 108.9 (ss_cold) | yes |
+| pm_cmfb | at least 50 deg | X | 65.19 | 62.8 (ss_cold) | yes |
 | lpf_pm | at least 50 deg | X | 60.54 | 57.63 (ff_hot) | yes |
 | lpf_pm_cm | at least 50 deg | X | 109.4 | 106.5 (ff_hot) | yes |
-| model_gain | at most 0.1 dB | M against X | 0.00445 | 0.006412 (ff_hot) | yes |
+| model_gain | at most 0.1 dB | M against X | 0.003498 | 0.005263 (ff_hot) | yes |
 | seq_bench | 0 failed checks | R with M | 0 |  | yes |
 | seq_checks | at least 100 checks | R with M | 2696591 |  | yes |
 | seq_reset | 0 unknown outputs | R | 0 |  | yes |
@@ -53,29 +53,29 @@ The table below holds every row of signoff/bantam.toml: the locked rows of the s
 | seq_hold_slow | slack at least 0 ns, 5 % derate | F | 0.3922 |  | yes |
 | seq_setup_fast | slack at least 0 ns, 5 % derate | F | 14.6961 |  | yes |
 | seq_hold_fast | slack at least 0 ns, 5 % derate | F | 0.1975 |  | yes |
-| psrr_mismatch | at least 70 dB, tt, 2 samples | X | 94.93 (sample 1) | 94.93 (tt sample 1) | yes |
-| window_gain | at most 0.01 %, ff_hot | X |  | 0.003466 (ff_hot) | yes |
+| psrr_mismatch | at least 70 dB, tt, 2 samples | X | 94.11 (sample 1) | 94.11 (tt sample 1) | yes |
+| window_gain | at most 0.01 %, ff_hot | X |  | 0.00339 (ff_hot) | yes |
 | recovery_cm | at most 10 us, ss_cold and ff_hot | X |  | 8.359 (ss_cold) | yes |
 | recovery_cm_fall | at most 10 us, ss_cold and ff_hot | X |  | 3.359 (ss_cold) | yes |
 | recovery_overload | at most 10 us, ss_cold | X |  | 3.359 (ss_cold) | yes |
-| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | X |  | 19.868 (ss_cold sample 1) | yes |
-| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | X |  | 153.805 (ff_hot sample 1) | yes |
-| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | X |  | 0.1024 (ff_hot sample 2) | yes |
-| gain_drift | at most 0.01 % | X | 0.001137 | 0.001449 (ff_hot) | yes |
-| gain_avg | 19.8 to 20.2 V/V | X | 19.8947 | 19.8232 (ss_cold) | yes |
-| offset_drift | at most 1 uV/ms, 8 samples | X | 0.4077 (sample 2) | 0.5769 (ff_hot sample 6) | yes |
+| az_hold_fs_gain | 19.8 to 20.2 V/V, ss at 125 C, 2 samples | X |  | 19.8736 (ss_cold sample 1) | yes |
+| hold_drift_cm | at most 170 mV, ff at 1.62 V, 2 samples | X |  | 153.677 (ff_hot sample 1) | yes |
+| hold_drift_diff | at most 15.1 mV, ff at 1.62 V, 2 samples | X |  | 0.0512 (ff_hot sample 1) | yes |
+| gain_drift | at most 0.01 % | X | 0.00097 | 0.001348 (ff_hot) | yes |
+| gain_avg | 19.8 to 20.2 V/V | X | 19.8948 | 19.8237 (ss_cold) | yes |
+| offset_drift | at most 1 uV/ms, 8 samples | X | 0.2887 (sample 5) | 0.5328 (ff_hot sample 6) | yes |
 | tail_headroom | at least 0.2 V, ss_cold | X |  | 0.4124 (ss_cold) | yes |
 | refs_pm_az | at least 50 deg | X | 100 | 97.93 (ff_hot) | yes |
 | refs_pm_chop | at least 50 deg | X | 79.64 | 72.03 (ff_hot) | yes |
 
-The rows below were also run with the schematic of the core (run B), beside the extracted core of run E. Run B was made before the autozero common-mode loop's sense devices were resized (doc/failures/cmfb-autozero-level-hot.md) and before the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md); run C, on the extracted core before the first of those changes, read the same gains within 0.001 V/V.
+The rows below were also run with the schematic of the core (run B), beside the extracted core of run I. Run B was made before the autozero common-mode loop's sense devices were resized (doc/failures/cmfb-autozero-level-hot.md) and before the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md). Run C, on the extracted core before the first of those changes, read the same gains within 0.001 V/V.
 
-| Row | Corner | Schematic (B) | Extracted (E) |
+| Row | Corner | Schematic (B) | Extracted (I) |
 |---|---|---|---|
 | gain | tt, ss_cold, ff_hot | 19.983, 19.957, 19.977 | 19.986, 19.963, 19.977 |
-| function | tt, ss_cold, ff_hot | 19.983, 19.959, 19.980 | 19.989, 19.966, 19.981 |
-| pm_az | tt, ss_cold, ff_hot | 81.9, 82.6, 82.7 deg | 81.6, 83.6, 82.5 deg |
-| pm_chop | tt, ss_cold, ff_hot | 103.2, 120.0, 98.3 deg | 102.6, 119.5, 97.7 deg |
+| function | tt, ss_cold, ff_hot | 19.983, 19.959, 19.980 | 19.989, 19.967, 19.980 |
+| pm_az | tt, ss_cold, ff_hot | 81.9, 82.6, 82.7 deg | 81.6, 83.5, 82.4 deg |
+| pm_chop | tt, ss_cold, ff_hot | 103.2, 120.0, 98.3 deg | 102.5, 119.5, 97.7 deg |
 | settle | tt, ss_cold, ff_hot | 1.00, 1.00, 1.00 us | 1.00, 1.00, 1.00 us |
 
 The runs are listed below. The transistor runs are ngspice 45 on the sky130A models with the sequencer in Icarus through d_cosim.
@@ -89,10 +89,14 @@ The runs are listed below. The transistor runs are ngspice 45 on the sky130A mod
 | E | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit d57f552, after the output reset was delayed. It took 3050 s (50.8 min) on 8 cores; its ngspice runs took 342.7 CPU-minutes of analysis: 117.5 in the 24 offset runs, 106.7 in the five psrr runs, 39.5 in the three chain runs, 18.6 in the window run, 21.5 in the block runs of the model's two benches and 4.9 in the planted faults. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. Rerun side by side with signoff's start-up file afterwards, the offset deck of tt sample 1 took 207.7 s with 43,826 time points, and the same deck with the former frontend 188.3 s with 42,247, so the delay costs about 10 % of a transient run; the offset runs of run E took 1.25 times longer again than those of run D with that added |
 | F | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit c913cfc, which differs from d57f552 only in documents, the datasheet's template and plot script, the report script of `make model` and their tests. It took 3110 s (51.8 min) on 8 cores and 366.3 CPU-minutes of analysis (141.6 in the 24 offset runs, 104.0 in the five psrr runs); both configurations ended SIGNOFF PASS, the four planted faults were caught, and every value of signoff/bantam.toml's values.csv equals run E's |
 | G | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit c5e072b, which differs from c913cfc in documents, the pending list and one comment in cells/frontend.spice. It took 2389 s (39.8 min) on 8 cores and 264.1 CPU-minutes of analysis (89.0 in the 24 offset runs, 82.2 in the five psrr runs); both configurations ended SIGNOFF PASS, the four planted faults were caught, and every value of signoff/bantam.toml's values.csv equals run E's |
+| H | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit 3a90ae6, after side B of the core was routed as the mirror image of side A (doc/failures/core-layout-clock-coupling.md). It took 2618 s (43.6 min) and 275.0 CPU-minutes of analysis. The core configuration ended SIGNOFF PASS. The amplifier's ended SIGNOFF FAIL, because the noise bench and the model's two benches found no operating point at ss_cold (doc/failures/noise-operating-point-ss-cold.md), so the planted fault on dr could catch nothing; every other row passed |
+| I | `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, at commit 0139de5, which gives the noise deck 500 Newton iterations for its operating point. It took 2531 s (42.2 min) on 8 cores and 275.8 CPU-minutes of analysis over 3,198,979 transient time points: 95.2 CPU-minutes in the 24 offset runs, 83.7 in the five psrr runs, 31.3 in the three chain runs, 14.4 in the window run, 18.0 in the block runs of the model's two benches and 5.8 in the planted faults. Both configurations ended SIGNOFF PASS, and the five planted faults were caught |
+| J | `make mismatch SIM_JOBS=7` in the clone of run I after it, 2026-12-25, which runs `signoff sim mismatch/mismatch.toml offset --corner ff_hot --samples 32 -j 7` and `signoff sim mismatch/mismatch.toml psrr --corner ss_cold,ff_hot --samples 2 -j 7` (doc/mismatch.md) |
+| K | `make model SIM_JOBS=3` in the clone of run I after run J, 2026-12-25, which runs `signoff sim model/records.toml model_records --corner tt,ss_cold,ff_hot -j 3` (doc/model.md) |
 | M | `make mismatch SIM_JOBS=5` in a fresh clone at commit 9f6a154, 2026-12-25, which runs `signoff sim mismatch/mismatch.toml offset --corner ff_hot --samples 32 -j 5` and `signoff sim mismatch/mismatch.toml psrr --corner ss_cold,ff_hot --samples 2 -j 5` (doc/mismatch.md) |
 | R | `make model SIM_JOBS=3` in a fresh clone at commit 9f6a154, 2026-12-25, which runs `signoff sim model/records.toml model_records --corner tt,ss_cold,ff_hot -j 3` (doc/model.md) |
 
-Every row of both configurations is met in run E. offset_stretch is the specification's stretch goal and gates nothing. The noise row is met at every corner, but at ff_hot with 1.8 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The long mismatch runs of run M met the offset limit in all 32 samples at ff_hot (worst 28.72 uV) and the supply rejection at ss_cold and ff_hot (worst 77.3 dB, ss_cold sample 2), after the output reset was delayed (doc/failures/psrr-mismatch-reset-order.md); one sample's offset drift read 1.294 uV/ms against the project's 1 uV/ms (signoff/pending, offset_drift_mismatch). The whole `.ci/run` took 39.8 minutes of wall time in run G (2389 s), under the 45-minute limit and over the 30 minutes that CI aims at (signoff/pending, ci_time); the same work took 50.8 and 51.8 minutes in runs E and F earlier that day on the same machine. The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md. doc/crossings.md was run on 2026-12-24, before the autozero common-mode loop's sense devices were resized and the output reset was delayed, so its cmfb and frontend figures are those of the former sizes.
+Every row of both configurations is met in run I. offset_stretch is the specification's stretch goal and gates nothing, and two of its 24 samples miss it (signoff/pending, offset_stretch_goal). The drawn core has two rows of its own in signoff/core.toml, the phase margin of its PH1 loop and the balance of the phase lines' coupling to the two nets of each differential pair (doc/layout.md). Side B of the core is routed as the mirror image of side A since run H. Before that, the layout alone gave the amplifier -10.6 uV of input offset at tt and -8.3 uV at ss_cold, and it now gives less than 0.05 uV (doc/failures/core-layout-clock-coupling.md). The noise row is met at every corner, but at ff_hot with 1.9 % of margin rather than 10 %, and most of the rest is the sampled wideband noise of the low-pass op-amps (doc/failures/lpf-noise-estimate.md). The long mismatch runs of run J met the offset limit in all 32 samples at ff_hot (worst 20.14 uV, mean of the signed offset 1.44 uV against -10.77 uV in run M) and the supply rejection at ss_cold and ff_hot (worst 78.1 dB, ss_cold sample 2, against 77.3 dB in run M); one sample's offset drift read 1.3 uV/ms against the project's 1 uV/ms, as it did in run M (signoff/pending, offset_drift_mismatch). The whole `.ci/run` took 42.2 minutes of wall time in run I (2531 s), under the 45-minute limit and over the 30 minutes that CI aims at (signoff/pending, ci_time). The datasheet is doc/datasheet.md. The drawn core is described in doc/layout.md, the crossings of supply, temperature and passives in doc/crossings.md, the long mismatch runs in doc/mismatch.md, the model's long records in doc/model.md, and the solver settings in doc/simulation-options.md. doc/crossings.md was run on 2026-12-24, before the autozero common-mode loop's sense devices were resized and the output reset was delayed, so its cmfb and frontend figures are those of the former sizes. doc/crossings.md and doc/simulation-options.md were run before the core's routing was mirrored. In the model's records of run K the residual offset of the network run is -0.54, -11.45 and 3.55 uV at tt, ss_cold and ff_hot (-10.73, -19.21 and -10.46 uV in run R), and the supply rejection is above 130 dB from 100 Hz to 100 kHz because the .ac supply paths that the model takes from the symmetric netlist cancel. The transistors' rejection of the psrr row comes from time-varying paths that .ac cannot see.
 
 ## 3. Using the project
 

@@ -35,7 +35,7 @@ The input pair is split into four equal units of two 10 um fingers (l = 1 um), p
 
 Paired devices are mirrored about the axis, including the CHP1 and CHP2 switches, which stand in matched pairs (XMC1A with XMC1B, XMC1D with XMC1C, XMC2A with XMC2B, XMC2D with XMC2C) directly above the input pair. The hold capacitors and the outer Miller capacitors are placed symmetrically, with the two hold capacitors next to the axis.
 
-Each phase line (P1, P2, E1, E2, AZ, AZS, RST and their complements) swings rail to rail at every edge, and any difference between its coupling to the two nets of a pair puts a differential charge on that pair. layout/coupling.py reads the extracted netlist and gives, for every phase line and every pair of mirror nets, the capacitance to each side. The largest difference is 6.9 aF, between AZ and VGP/VGN, and AZ switches only at the autozero windows. The lines that switch in every chop period (P1, P2, E1, E2, RST and their complements) are within 1.7 aF on every pair. The row core_coupling of signoff/core.toml holds the largest difference to 10 aF, which on a line swinging 1.98 V is 20 aC, or 1 uV at the input across the 20 pF input capacitor. Before the routing was mirrored, the largest difference was 3.4 fF and the layout alone gave -10.6 uV of input offset at tt (doc/failures/core-layout-clock-coupling.md).
+Each phase line (P1, P2, E1, E2, AZ, AZS, RST and their complements) swings rail to rail at every edge, and any difference between its coupling to the two nets of a pair puts a differential charge on that pair. layout/coupling.py reads the extracted netlist and gives, for every phase line and every pair of mirror nets, the capacitance to each side. In run I of the README the largest difference is 6.87 aF, between AZ and VGP/VGN, and AZ switches only at the autozero windows. The lines that switch in every chop period (P1, P2, E1, E2, RST and their complements) are within 1.7 aF on every pair. The row core_coupling of signoff/core.toml holds the largest difference to 10 aF, which on a line swinging 1.98 V is 20 aC, or 1 uV at the input across the 20 pF input capacitor. Before the routing was mirrored, the largest difference was 3.4 fF and the layout alone gave -10.6 uV of input offset at tt (commit 6c368ef) (doc/failures/core-layout-clock-coupling.md).
 
 Nets that do not switch keep small differences where the floorplan itself is not a mirror image. TAIL couples 17.7 fF into N1B and 16.9 fF into N1A through the A B B A units, and VSS couples 1059 and 969 aF into VGN and VGP.
 
@@ -58,19 +58,21 @@ Magic extracts every finger of a folded device as a MOSFET of its own (278 in al
 
 ## 4. Verification
 
-The results below come from `signoff run signoff/core.toml` on 2026-12-24, on the extracted layout, after the mirror fingers were redrawn.
+The results below come from `signoff run signoff/core.toml` in run I of the README (`.ci/run` at commit 0139de5, 2026-12-25), on the extracted layout.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | 0 errors |
 | LVS, Magic extraction and netgen | match, 119 devices and 28 ports |
-| Wiring capacitance (core.wiring_fF) | 2676 fF |
+| Wiring capacitance (core.wiring_fF) | 2926 fF |
 | Planted fault tests/faults/input_unit_gate_swap.patch | caught by lvs |
+| Planted fault tests/faults/shared_trunk_one_side.patch | caught by core_coupling, 1793 aF |
 
-The row of signoff/core.toml is the phase margin of the PH1 differential loop of the core alone (benches/core_stability.sp), with the frontend cell closing the loop through Cf, the cmfb cell holding the common mode and the low-pass sampling capacitors as load. Its figures on the extracted layout are given below.
+The rows of signoff/core.toml are the phase margin of the PH1 differential loop of the core alone (benches/core_stability.sp) and the coupling balance of section 2 (layout/coupling.py). The stability bench closes the loop through Cf with the frontend cell, holds the common mode with the cmfb cell and loads the core with the low-pass sampling capacitors. The coupling is read from the extracted netlist without a simulation, once, because the extraction is the same at every corner. The figures are given below.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_pm_ph1 | at least 50 deg | 102.6 | 119.6 | 97.77 |
+| core_pm_ph1 | at least 50 deg | 102.5 | 119.5 | 97.69 |
+| core_coupling | at most 10 aF | 6.87 | | |
 
-These figures come from the `signoff run signoff/core.toml` of `.ci/run` on 2026-12-24. The phase margin is taken at the worst of every downward unity crossing of the loop gain (benches/measure.py).
+The phase margin is taken at the worst of every downward unity crossing of the loop gain (benches/measure.py).

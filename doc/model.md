@@ -10,17 +10,17 @@ The table below gives each record at each corner, with the specification's limit
 
 | Figure | Unit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
-| closed-loop gain of the switched op-amp in PH1 (.ac) | V/V | 19.991 | 19.992 | 19.982 |  |
+| closed-loop gain of the switched op-amp in PH1 (.ac) | V/V | 19.994 | 19.994 | 19.985 |  |
 | DC gain of the low-pass (fitted step response) | V/V | 0.99931 | 0.99852 | 0.99918 |  |
-| gain, straight line through -60 to +60 mV | V/V | 19.977 | 19.961 | 19.965 | yes |
-| largest deviation from that line, of the 2.4 V full scale | ppm | 8.0403 | 7.6839 | 12.658 |  |
-| residual offset (network run) | uV | -10.73 | -19.21 | -10.46 | yes |
-| noise density of the estimate that the model carries | nV/rtHz | 96.08 | 78.47 | 117.8 | yes |
-| noise density from 1 to 10 kHz, one-second record | nV/rtHz | 97.429 | 79.57 | 119.44 | yes |
-| input noise from 1 Hz to 10 kHz, one-second record | uV | 9.7199 | 7.9382 | 11.916 |  |
-| dynamic range from 10 Hz to 10 kHz, 0.2 s records | dB | 72.863 | 74.622 | 71.093 | yes |
-| dynamic range from 1 Hz to 10 kHz, one-second records | dB | 72.797 | 74.556 | 71.028 | yes |
-| lowest supply rejection from 100 Hz to 100 kHz | dB | 98.674 | 99.958 | 97.406 | yes |
+| gain, straight line through -60 to +60 mV | V/V | 19.979 | 19.965 | 19.967 | yes |
+| largest deviation from that line, of the 2.4 V full scale | ppm | 12.324 | 4.0465 | 13.296 |  |
+| residual offset (network run) | uV | -0.5443 | -11.45 | 3.551 | yes |
+| noise density of the estimate that the model carries | nV/rtHz | 95.92 | 78.48 | 117.7 | yes |
+| noise density from 1 to 10 kHz, one-second record | nV/rtHz | 97.267 | 79.58 | 119.34 | yes |
+| input noise from 1 Hz to 10 kHz, one-second record | uV | 9.7037 | 7.9392 | 11.906 |  |
+| dynamic range from 10 Hz to 10 kHz, 0.2 s records | dB | 72.877 | 74.621 | 71.101 | yes |
+| dynamic range from 1 Hz to 10 kHz, one-second records | dB | 72.812 | 74.555 | 71.035 | yes |
+| lowest supply rejection from 100 Hz to 100 kHz | dB | 133.59 | 133.66 | 133.39 | yes |
 
 ## 2. Supply rejection against frequency
 
@@ -28,13 +28,13 @@ The table below gives the input-referred rejection of a 20 mVpp tone on VDD. The
 
 | Tone (Hz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
-| 100 | 174 | 175.6 | 171.8 |
-| 200 | 168.5 | 169.8 | 167 |
-| 500 | 161.2 | 162.3 | 160.2 |
-| 1000 | 157.1 | 157.7 | 156.9 |
-| 2000 | 149.2 | 150.2 | 148.3 |
-| 5000 | 149.4 | 150.2 | 148.1 |
-| 10000 | 149.9 | 154.7 | 143.2 |
-| 20000 | 120.8 | 122.1 | 119.4 |
-| 50000 | 238 | 239.8 | 235.5 |
-| 100000 | 98.67 | 99.96 | 97.41 |
+| 100 | 208.6 | 210 | 207.2 |
+| 200 | 203.2 | 203.8 | 202.5 |
+| 500 | 195.6 | 196.5 | 195 |
+| 1000 | 190.4 | 193 | 189.2 |
+| 2000 | 183.5 | 184.3 | 183 |
+| 5000 | 183 | 184.5 | 181.6 |
+| 10000 | 185.3 | 181.1 | 179.2 |
+| 20000 | 155.8 | 155.7 | 155.6 |
+| 50000 | 236.7 | 230.5 | 236.9 |
+| 100000 | 133.6 | 133.7 | 133.4 |

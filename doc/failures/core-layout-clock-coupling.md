@@ -14,4 +14,4 @@ Copies of the extracted netlist in which the capacitance between the phase lines
 
 layout/core_layout.py now draws side B as the mirror image of side A. Side B's devices and capacitors are flipped, and so is the right half of the input pair's A B B A row. A net and its mirror net get mirrored trunks and mirrored track segments. A net shared by both sides gets a trunk either side of the axis and a segment symmetric about it. Where both nets of a pair cross the axis in one channel, they change tracks there (one on metal3, the other on metal2), so each net runs half its length on either track. Only the input pair's own nets cross the A B B A row on metal3, and only shared nets cross the bias row's centre, whose single devices have no mirror.
 
-After the change the largest difference is 6.9 aF (AZ to VGP and VGN), against 3384 aF before (layout/coupling.py on `signoff extract signoff/core.toml core`). The offset bench without mismatch reads -0.033 uV at tt and -0.041 uV at ss_cold, and the output record is flat from the first window on. The core grows from 169.9 to 178.4 um in height. signoff/core.toml holds the difference to 10 aF in the row core_coupling, which on a line swinging 1.98 V is 1 uV at the input across the 20 pF input capacitor, and the planted fault tests/faults/shared_trunk_one_side.patch (1793 aF) shows that the row catches a shared line routed on one side only.
+After the change, at commit 3a90ae6, the largest difference is 6.87 aF (AZ to VGP and VGN), against 3384 aF before (layout/coupling.py on `signoff extract signoff/core.toml core`). The same offset bench without mismatch reads -0.033 uV at tt and -0.041 uV at ss_cold, and the output record is flat from the first window on. The core grows from 169.9 to 178.4 um in height. signoff/core.toml holds the difference to 10 aF in the row core_coupling, which on a line swinging 1.98 V is 1 uV at the input across the 20 pF input capacitor, and the planted fault tests/faults/shared_trunk_one_side.patch (1793 aF) shows that the row catches a shared line routed on one side only.
