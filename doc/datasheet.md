@@ -154,7 +154,7 @@ The drawn core has its own configuration, signoff/core.toml. Its rows are the ph
 | Row | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Worst | Unit | Netlist | Met |
 |---|---|---|---|---|---|---|---|---|---|---|
 | core_pm_ph1 | Phase margin of the core's PH1 differential loop with Cf, cmfb and the low-pass load | every corner | at least 50 | 102.5 | 119.5 | 97.69 | 97.69 (ff_hot) | deg | C | yes |
-| core_coupling | Largest difference between a phase line's extracted coupling to the two nets of a differential pair | tt | at most 10 | 6.87 |  |  | 6.87 (tt) | aF | L | yes |
+| core_coupling | Largest difference between a phase line's coupling to the two nets of a differential pair, read on the core's inner nets in its extracted netlist, since the balance is a property of the wiring that no pin shows | tt | at most 10 | 6.87 |  |  | 6.87 (tt) | aF | L | yes |
 
 ### 4.5 Rows not met
 
